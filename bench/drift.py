@@ -1,0 +1,38 @@
+"""Code trimmed at 27 C and 0.60 V, then held over the supply and temperature grid."""
+
+import sys
+
+from prodtest import backend, spice
+from prodtest.procedure import TrimError
+from bench.trim import trimmed
+
+SUPPLIES = (0.57, 0.60, 0.63)
+TEMPERATURES = (0.0, 27.0, 70.0)
+
+# the grid's runs are long enough for a clock at half its trimmed frequency
+SLOWEST = 2.0
+
+
+def main():
+    try:
+        setup = spice.Setup.from_environment()
+        timer, result = trimmed(setup, "drift")
+        reference = timer.read([(result.code, backend.INSERTION_VDD)], backend.INSERTION_TEMP)[0]
+
+        # one run per temperature, the three supplies side by side
+        for temp in TEMPERATURES:
+            points = [(result.code, vdd) for vdd in SUPPLIES]
+            for point in timer.read(points, temp, slowest=SLOWEST * reference.period):
+                deviation = 100.0 * (point.frequency_hz / reference.frequency_hz - 1.0)
+                print(f"at {temp:g} C and {point.vdd:.2f} V: {point.frequency_hz / 1e3:.4f} kHz")
+                print(f"dev_pct = {deviation:.4f}")
+                print(f"vlh_mv = {1e3 * point.vlh:.2f}")
+                print(f"vdd_vhl_mv = {1e3 * (point.vdd - point.vhl):.2f}")
+    except (TrimError, spice.SimulationError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

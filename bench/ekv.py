@@ -1,0 +1,129 @@
+"""Slope factors and I0 of the trigger's devices, then the EKV trip points against the simulated ones."""
+
+import re
+import sys
+
+from prodtest import spice
+from bench import thresholds, weak_inversion
+
+SUPPLIES = (0.50, 0.55, 0.60, 0.65)
+# the trip lags a ramp by about its square root; 40 ms per sweep keeps the lag near 1 mV at tt
+RAMP = 0.04
+GATE_STEP = 0.005
+DRAIN = 0.2
+WINDOW = (0.10, 0.25)
+TOLERANCE = 0.08
+SCHMITT = spice.ROOT / "ip" / "kusnap_schmitt.spice"
+DEVICE = re.compile(r"^\s*(xm[1-6])\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8_lvt)\s+(.*)$", re.I)
+SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", re.I)
+
+
+def device_sizes(path=SCHMITT):
+    """Model, width and length of M1, M2, M5 and M6 as drawn in the trigger's netlist."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        match = DEVICE.match(line)
+        if match:
+            found = dict((key.lower(), float(value)) for key, value in SIZE.findall(match[3]))
+            if set(found) != {"w", "l"}:
+                raise spice.SimulationError(f"{path.name}: no w and l on {match[1]}")
+            sizes[match[1].lower()] = (match[2].lower(), found["w"], found["l"])
+    missing = [name for name in ("xm1", "xm2", "xm5", "xm6") if name not in sizes]
+    if missing:
+        raise spice.SimulationError(f"{path.name}: {', '.join(missing)} not found")
+    return sizes
+
+
+def device_lines(sizes):
+    lines = ["vgn gn 0 0", "vgp gp 0 0"]
+    for name, (model, width, length) in sizes.items():
+        if name not in ("xm1", "xm2", "xm5", "xm6"):
+            continue
+        pfet = "pfet" in model
+        area, perimeter = 0.29 * width, 2 * (width + 0.29)
+        lines.append(f"vd_{name} d_{name} 0 {-DRAIN if pfet else DRAIN}")
+        lines.append(f"{name} d_{name} {'gp' if pfet else 'gn'} 0 0 {model} w={width:g} l={length:g} "
+                     f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+    return lines
+
+
+def body(sizes):
+    lines = device_lines(sizes)
+    for vdd in SUPPLIES:
+        tag = f"{round(vdd * 1000):d}"
+        lines += [f"vsupply_{tag} vdd_{tag} 0 {vdd:g}",
+                  f"vin_{tag} source_{tag} 0 pwl(0 0 {RAMP:g} {vdd:g} {2 * RAMP:g} 0)",
+                  f"rin_{tag} source_{tag} in_{tag} 10k",
+                  f"xst_{tag} vdd_{tag} 0 in_{tag} x_{tag} clk_{tag} kusnap_schmitt",
+                  f"xbuf_{tag} vdd_{tag} 0 x_{tag} clk_{tag} kusnap_buf",
+                  f"cload_{tag} clk_{tag} 0 22f"]
+    nodes = " ".join(f"v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)"
+                     for tag in (f"{round(vdd * 1000):d}" for vdd in SUPPLIES))
+    lines += [".control", f"save {nodes}", f"tran {RAMP / 10000:g} {2 * RAMP:g}"]
+    for vdd in SUPPLIES:
+        tag = f"{round(vdd * 1000):d}"
+        lines.append(f"wrdata ekv_sweep_{tag}.txt v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)")
+    lines += ["save i(vd_xm1) i(vd_xm2) i(vd_xm5) i(vd_xm6)", f"dc vgn 0 0.3 {GATE_STEP:g}",
+              "let m2 = -i(vd_xm2)", "let m6 = -i(vd_xm6)", "wrdata ekv_nfet.txt m2 m6",
+              f"dc vgp 0 -0.3 -{GATE_STEP:g}",
+              "let m1 = i(vd_xm1)", "let m5 = i(vd_xm5)", "wrdata ekv_pfet.txt m1 m5",
+              "echo ekv_done = 1", ".endc"]
+    return "\n".join(lines)
+
+
+def fitted(folder, phi):
+    nfet = thresholds.read_table(folder / "ekv_nfet.txt", ["m2", "m6"])
+    pfet = thresholds.read_table(folder / "ekv_pfet.txt", ["m1", "m5"])
+    vsg = [-v for v in pfet["scale"]]
+    devices = {}
+    for name, gate, table in (("m1", vsg, pfet), ("m2", nfet["scale"], nfet), ("m5", vsg, pfet), ("m6", nfet["scale"], nfet)):
+        try:
+            devices[name] = weak_inversion.fit(gate, table[name], phi, *WINDOW, tolerance=TOLERANCE)
+        except weak_inversion.FitError as error:
+            raise weak_inversion.FitError(f"{name}: {error}") from None
+    return devices
+
+
+def main():
+    try:
+        setup = spice.Setup.from_environment()
+        phi = weak_inversion.thermal_voltage(setup.temp)
+        if DRAIN < 4 * phi:
+            raise spice.SimulationError(f"drain bias {DRAIN} V is under 4 phi at {setup.temp} C")
+        spice.run(setup, "ekv", body(device_sizes()), required=("ekv_done",), parents=())
+        devices = fitted(setup.folder, phi)
+        n_n, n_p = devices["m2"].n, devices["m1"].n
+        for name, device in sorted(devices.items()):
+            print(f"n_{name} = {device.n:.4f}")
+            print(f"i0_{name}_pa = {device.i0 * 1e12:.5g}")
+        print(f"n_n = {n_n:.4f}")
+        print(f"n_p = {n_p:.4f}")
+        i0 = {name: device.i0 for name, device in devices.items()}
+        print(f"ln_lambda = {weak_inversion.log_lambda(i0['m2'], i0['m1'], i0['m6'], i0['m5']):.4f}")
+
+        for vdd in SUPPLIES:
+            tag = f"{round(vdd * 1000):d}"
+            record = thresholds.read_table(setup.folder / f"ekv_sweep_{tag}.txt", ["input", "out", "p", "n"])
+            rising, falling = thresholds.split_triangle(record)
+            high_to_low, low_to_high = thresholds.hysteresis(rising, falling, vdd)
+            vhl_pred = weak_inversion.vhl(vdd, phi, n_n, n_p, i0["m2"], i0["m1"], i0["m6"])
+            vlh_pred = weak_inversion.vlh(vdd, phi, n_n, n_p, i0["m2"], i0["m1"], i0["m5"])
+            print(f"vhl_pred_mv_{tag} = {vhl_pred * 1e3:.2f}")
+            print(f"vhl_sim_mv_{tag} = {high_to_low.input * 1e3:.2f}")
+            print(f"vlh_pred_mv_{tag} = {vlh_pred * 1e3:.2f}")
+            print(f"vlh_sim_mv_{tag} = {low_to_high.input * 1e3:.2f}")
+            print(f"hyst_mv_{tag} = {(high_to_low.input - low_to_high.input) * 1e3:.2f}")
+            print(f"vp_hl_mv_{tag} = {high_to_low.p * 1e3:.2f}")
+            print(f"vn_hl_mv_{tag} = {high_to_low.n * 1e3:.2f}")
+            print(f"vp_lh_mv_{tag} = {low_to_high.p * 1e3:.2f}")
+            print(f"vn_lh_mv_{tag} = {low_to_high.n * 1e3:.2f}")
+            print(f"vhl_err_mv = {abs(vhl_pred - high_to_low.input) * 1e3:.2f}")
+            print(f"vlh_err_mv = {abs(vlh_pred - low_to_high.input) * 1e3:.2f}")
+    except (spice.SimulationError, thresholds.MeasurementError, weak_inversion.FitError, OSError) as error:
+        print(f"ekv: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

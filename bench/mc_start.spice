@@ -1,0 +1,50 @@
+* kusnap mc_start: power-up at the slow corner, one mismatch sample
+.include ../ip/kusnap_iref.spice
+.include ../ip/kusnap.spice
+.param rtemp=27
+
+* code 0 has the lowest bias currents and the longest period
+vdd vdd 0 pwl(0 0 10u {vdd})
+ren vdd en 10k
+rlow 0 low 10k
+xdut vdd 0 en low low low low low low clk kusnap
+xff clk 0 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
+cl clk 0 20f
+
+* 50 ns steps at reltol 1e-4, because coarser steps move the trigger's slow trip by up to 3 %
+.options reltol=1e-4
+
+.control
+alterparam rtemp = $temp
+reset
+save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
+tran 50n 400u 0 50n
+let last = length(v(vdd)) - 1
+let supply = v(vdd)[last]
+let half = 0.5 * supply
+
+* rising clock edges in the window
+let high = v(clk) gt half
+let rising = high[1,last] - high[0,last - 1]
+let edges = length(rising) * mean(rising gt 0.5)
+let full_periods = edges - 1
+print full_periods
+
+* thresholds at the last trips
+meas tran vhl find v(xdut.vc) when v(xdut.x)=$&half fall=last
+meas tran vlh find v(xdut.vc) when v(xdut.x)=$&half rise=last
+let hyst_mv = 1e3 * (vhl - vlh)
+let vlh_mv = 1e3 * vlh
+let vdd_vhl_mv = 1e3 * (supply - vhl)
+print hyst_mv vlh_mv vdd_vhl_mv
+
+* swing over whole periods; an edge that overshoots a rail counts as reaching it
+meas tran first when v(clk)=$&half rise=1
+meas tran final when v(clk)=$&half rise=last
+meas tran low min v(clk) from=$&first to=$&final
+meas tran top max v(clk) from=$&first to=$&final
+let out_low_pct = 100 * (low + abs(low)) / (2 * supply)
+let out_high_pct = 100 * (top - abs(top - supply) + supply) / (2 * supply)
+print out_low_pct out_high_pct
+.endc
+.end

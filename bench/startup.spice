@@ -1,0 +1,47 @@
+* kusnap startup: first full clock period after a 10 us supply ramp, codes 0 and 63
+.include ../ip/kusnap_iref.spice
+.include ../ip/kusnap.spice
+.param rtemp=27
+
+* supply, en and the code 63 pins all follow the ramp
+vdd vdd 0 pwl(0 0 10u {vdd})
+vhigh highsrc 0 pwl(0 0 10u {vdd})
+
+* code 0
+ren0 highsrc en0 10k
+rlow0 0 low0 10k
+xdut0 vdd 0 en0 low0 low0 low0 low0 low0 low0 clk0 kusnap
+xff0 clk0 0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+cl0 clk0 0 20f
+
+* code 63
+ren63 highsrc en63 10k
+rhigh0 highsrc trim63_0 10k
+rhigh1 highsrc trim63_1 10k
+rhigh2 highsrc trim63_2 10k
+rhigh3 highsrc trim63_3 10k
+rhigh4 highsrc trim63_4 10k
+rhigh5 highsrc trim63_5 10k
+xdut63 vdd 0 en63 trim63_0 trim63_1 trim63_2 trim63_3 trim63_4 trim63_5 clk63 kusnap
+xff63 clk63 0 0 0 vdd vdd q63 sky130_fd_sc_hd__dfxtp_1
+cl63 clk63 0 20f
+
+* 50 ns steps at reltol 1e-4, because coarser steps move the trigger's slow trip by up to 3 %
+.options reltol=1e-4
+
+.control
+alterparam rtemp = $temp
+reset
+save v(vdd) v(clk0) v(clk63)
+tran 50n 350u 0 50n
+let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
+
+* time from the start of the ramp, rising edge to rising edge after 90 % of vdd
+meas tran end0 when v(clk0)=$&half rise=2 td=9u
+meas tran end63 when v(clk63)=$&half rise=2 td=9u
+let t_first_us = 1e6 * end0
+print t_first_us
+let t_first_us = 1e6 * end63
+print t_first_us
+.endc
+.end

@@ -1,0 +1,90 @@
+"""Production trim of the Kusnap timer at one insertion (27 C, 0.60 V)."""
+
+import math
+from dataclasses import dataclass, field
+
+FIRST_CODE = 0
+LAST_CODE = 63
+RATIO_RANGE = (2.0, 2.5)
+
+
+class TrimError(Exception):
+    """The part or its readings can't be trimmed; the message says why."""
+
+
+@dataclass
+class TrimResult:
+    code: int
+    frequency_hz: float
+    target_hz: float
+    readings: dict = field(default_factory=dict)
+
+    @property
+    def error_pct(self):
+        return 100.0 * (self.frequency_hz / self.target_hz - 1.0)
+
+
+def frequency(code, period):
+    """The frequency of one period reading, refusing anything that is not a positive finite number of seconds."""
+    if period is None:
+        raise TrimError(f"code {code}: no period reading")
+    if isinstance(period, bool):
+        raise TrimError(f"code {code}: period reading {period!r} is not a number")
+    try:
+        seconds = float(period)
+    except (TypeError, ValueError):
+        raise TrimError(f"code {code}: period reading {period!r} is not a number") from None
+    if math.isnan(seconds) or math.isinf(seconds):
+        raise TrimError(f"code {code}: period reading {period!r} is not finite")
+    if seconds <= 0.0:
+        raise TrimError(f"code {code}: period reading {period!r} is not positive")
+    return 1.0 / seconds
+
+
+def trim(measure_period, target_hz=32000.0):
+    """Measure codes 0 and 63, interpolate, measure the neighbour across the target, and keep the nearer code.
+
+    The frequency is linear in the code (the charging current is proportional to 48 + code), so the
+    straight line through the end codes lands within a step of the target on a sound part, and its slope
+    is the local step that the kept code is held to.
+    """
+    readings = {}
+
+    def read(code):
+        if code not in readings:
+            readings[code] = frequency(code, measure_period(code))
+        return readings[code]
+
+    low, high = read(FIRST_CODE), read(LAST_CODE)
+
+    # range checks
+    if high <= low:
+        raise TrimError(f"reversed code slope: f({LAST_CODE}) = {high:.1f} Hz is not above f({FIRST_CODE}) = {low:.1f} Hz")
+    ratio = high / low
+    if not RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]:
+        raise TrimError(f"f({LAST_CODE})/f({FIRST_CODE}) = {ratio:.3f} lies outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    if not low <= target_hz <= high:
+        raise TrimError(f"target {target_hz:.1f} Hz lies outside the trim range {low:.1f} to {high:.1f} Hz")
+
+    # interpolated code
+    slope = (high - low) / (LAST_CODE - FIRST_CODE)
+    code = min(LAST_CODE, max(FIRST_CODE, round(FIRST_CODE + (target_hz - low) / slope)))
+    middle = read(code)
+
+    if middle == target_hz:
+        return TrimResult(code, middle, target_hz, dict(readings))
+
+    # neighbour across the target, always inside the range because the end codes bracket the target
+    neighbour = code + (1 if middle < target_hz else -1)
+    other = read(neighbour)
+    below, above = sorted((middle, other))
+    if not below <= target_hz <= above:
+        raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, "
+                        f"which do not bracket {target_hz:.1f} Hz")
+
+    # nearer code, within half of the step that the end codes predict there
+    kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
+    if abs(kept_hz - target_hz) > 0.5 * slope:
+        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than half a local step ({slope:.1f} Hz) "
+                        f"from {target_hz:.1f} Hz")
+    return TrimResult(kept, kept_hz, target_hz, dict(readings))

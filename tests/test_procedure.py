@@ -1,0 +1,104 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from prodtest.procedure import TrimError, trim
+
+CASES = Path(__file__).with_name("cases")
+
+
+def periods(name):
+    table = {}
+    for line in (CASES / f"{name}.csv").read_text().splitlines()[2:]:
+        code, period = line.split(",")
+        table[int(code)] = float(period)
+    return table
+
+
+class Reader:
+    """Answers period readings from a table and records the codes asked for."""
+
+    def __init__(self, table, changed=None):
+        self.table, self.changed, self.asked = table, changed or {}, []
+
+    def __call__(self, code):
+        self.asked.append(code)
+        return self.changed.get(code, self.table[code])
+
+
+def test_typical_part_trims_to_code_25():
+    reader = Reader(periods("typical_periods"))
+    result = trim(reader)
+    assert result.code == 25
+    assert result.frequency_hz == pytest.approx(21000.0 * 73 / 48, rel=1e-6)
+    assert result.error_pct == pytest.approx(-0.1953, abs=1e-3)
+
+
+def test_four_readings_at_most():
+    reader = Reader(periods("typical_periods"))
+    trim(reader)
+    assert reader.asked[:2] == [0, 63]
+    assert len(reader.asked) == 4
+    assert set(reader.asked) == {0, 63, 25, 26}
+
+
+@pytest.mark.parametrize("name, code", [("slow_periods", 48), ("fast_periods", 7)])
+def test_corner_parts_land_within_half_a_step(name, code):
+    result = trim(Reader(periods(name)))
+    assert result.code == code
+    assert abs(result.error_pct) < 1.04
+
+
+def test_result_is_nearer_of_the_bracketing_pair():
+    table = periods("typical_periods")
+    result = trim(Reader(table))
+    others = [1 / table[result.code - 1], 1 / table[result.code + 1]]
+    assert all(abs(result.frequency_hz - 32000.0) <= abs(other - 32000.0) for other in others)
+
+
+def test_reversed_slope_fails():
+    table = periods("typical_periods")
+    reversed_table = {code: table[63 - code] for code in table}
+    with pytest.raises(TrimError, match="reversed"):
+        trim(Reader(reversed_table))
+
+
+@pytest.mark.parametrize("code, factor", [(0, 2.0), (63, 2.0), (0, 0.5), (63, 0.5)])
+def test_halved_or_doubled_end_reading_fails(code, factor):
+    # factor 2 on the period halves the frequency reading, 0.5 doubles it
+    table = periods("typical_periods")
+    with pytest.raises(TrimError):
+        trim(Reader(table, {code: table[code] * factor}))
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_halved_or_doubled_middle_reading_fails(factor):
+    table = periods("typical_periods")
+    with pytest.raises(TrimError):
+        trim(Reader(table, {25: table[25] * factor}))
+
+
+def test_target_outside_range_fails():
+    with pytest.raises(TrimError, match="outside the trim range"):
+        trim(Reader(periods("narrow_periods")))
+
+
+@pytest.mark.parametrize("reading", [None, "", "abc", "3.1e-5x", 0, 0.0, -3.1e-5, math.inf, -math.inf, math.nan, True])
+@pytest.mark.parametrize("code", [0, 63, 25])
+def test_garbled_reading_fails(code, reading):
+    table = periods("typical_periods")
+    with pytest.raises(TrimError, match=f"code {code}"):
+        trim(Reader(table, {code: reading}))
+
+
+def test_numeric_text_reading_is_read():
+    table = periods("typical_periods")
+    result = trim(Reader(table, {25: f"{table[25]:.9e}"}))
+    assert result.code == 25
+
+
+def test_other_target():
+    result = trim(Reader(periods("typical_periods")), target_hz=42000.0)
+    assert result.code == 48
+    assert abs(result.error_pct) < 1.04
