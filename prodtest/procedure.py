@@ -41,12 +41,26 @@ def frequency(code, period):
     return 1.0 / seconds
 
 
+BASE_UNITS = 48
+
+
+def model_period(code, period_first, period_last):
+    """The period equation T = a / (48 + code) + b through the readings at the two end codes.
+
+    The charging current is proportional to 48 + code, so the ramp time goes as 1 / (48 + code), and the
+    trigger and buffer delays add a constant b. Both end readings fix a and b.
+    """
+    a = (period_first - period_last) / (1.0 / (BASE_UNITS + FIRST_CODE) - 1.0 / (BASE_UNITS + LAST_CODE))
+    b = period_first - a / (BASE_UNITS + FIRST_CODE)
+    return a / (BASE_UNITS + code) + b, a, b
+
+
 def trim(measure_period, target_hz=32000.0):
     """Measure codes 0 and 63, interpolate, measure the neighbour across the target, and keep the nearer code.
 
-    The frequency is linear in the code (the charging current is proportional to 48 + code), so the
-    straight line through the end codes lands within a step of the target on a sound part, and its slope
-    is the local step that the kept code is held to.
+    The interpolation follows the period equation through the end codes (model_period), which holds the
+    trigger's delays as well as the ramp; the local step that the kept code is held to is that of the same
+    equation at the kept code.
     """
     readings = {}
 
@@ -66,9 +80,12 @@ def trim(measure_period, target_hz=32000.0):
     if not low <= target_hz <= high:
         raise TrimError(f"target {target_hz:.1f} Hz lies outside the trim range {low:.1f} to {high:.1f} Hz")
 
-    # interpolated code
-    slope = (high - low) / (LAST_CODE - FIRST_CODE)
-    code = min(LAST_CODE, max(FIRST_CODE, round(FIRST_CODE + (target_hz - low) / slope)))
+    # interpolated code, on the period equation
+    _, a, b = model_period(FIRST_CODE, 1.0 / low, 1.0 / high)
+    if not 1.0 / target_hz > b:
+        raise TrimError(f"the end codes put {1e6 * b:.3f} us of delay in each period, longer than the target period")
+    exact = a / (1.0 / target_hz - b) - BASE_UNITS
+    code = min(LAST_CODE, max(FIRST_CODE, round(exact)))
     middle = read(code)
 
     if middle == target_hz:
@@ -82,9 +99,10 @@ def trim(measure_period, target_hz=32000.0):
         raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, "
                         f"which do not bracket {target_hz:.1f} Hz")
 
-    # nearer code, within half of the step that the end codes predict there
+    # nearer code, within half of the step that the period equation predicts there
     kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
-    if abs(kept_hz - target_hz) > 0.5 * slope:
-        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than half a local step ({slope:.1f} Hz) "
+    step = 1.0 / (a / (BASE_UNITS + kept + 1) + b) - 1.0 / (a / (BASE_UNITS + kept) + b)
+    if abs(kept_hz - target_hz) > 0.5 * step:
+        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than half a local step ({step:.1f} Hz) "
                         f"from {target_hz:.1f} Hz")
     return TrimResult(kept, kept_hz, target_hz, dict(readings))

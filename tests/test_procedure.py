@@ -43,11 +43,30 @@ def test_four_readings_at_most():
     assert set(reader.asked) == {0, 63, 25, 26}
 
 
-@pytest.mark.parametrize("name, code", [("slow_periods", 48), ("fast_periods", 7)])
+@pytest.mark.parametrize("name, code", [("slow_periods", 48), ("fast_periods", 7), ("delayed_periods", 22)])
 def test_corner_parts_land_within_half_a_step(name, code):
     result = trim(Reader(periods(name)))
     assert result.code == code
     assert abs(result.error_pct) < 1.04
+
+
+def test_delayed_part_is_found_in_four_readings():
+    # a straight line through the end codes would ask for code 23, whose neighbour 22 is still above
+    # the target, so that the readings would not bracket it
+    table = periods("delayed_periods")
+    crossing = min(code for code in table if 1 / table[code] >= 32000.0)
+    assert crossing == 22
+    reader = Reader(table)
+    result = trim(reader)
+    assert result.code in (21, 22)
+    assert len(reader.asked) == 4
+    assert set(reader.asked) == {0, 63, 21, 22}
+
+
+def test_delay_longer_than_the_target_period_fails():
+    table = {code: 1 / (21000.0 * (48 + code) / 48) + 40e-6 for code in range(64)}
+    with pytest.raises(TrimError):
+        trim(Reader(table), target_hz=1 / (20e-6))
 
 
 def test_result_is_nearer_of_the_bracketing_pair():

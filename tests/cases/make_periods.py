@@ -7,6 +7,7 @@ PARTS = {
     "slow_periods": (16170.0, 0.3e-6, "slow part: 23 % below typical, plus 0.3 us of trigger delay in each period"),
     "fast_periods": (27930.0, 0.0, "fast part: 33 % above typical"),
     "narrow_periods": (13000.0, 0.0, "part whose code 63 stays below 32.0 kHz"),
+    "delayed_periods": (25000.0, 3.7e-6, "typical ramp plus 3.7 us of trigger and buffer delay in each period"),
 }
 
 for name, (first_hz, delay, note) in PARTS.items():
