@@ -6,7 +6,7 @@ from pathlib import Path
 UNIT = dict(w=2, l=10)
 INPUT = dict(w=56, l=2)
 SWITCH = dict(w=1, l=0.5)
-BIAS = dict(w=1, l=4)
+BIAS = dict(w=16, l=2)
 GROUPS = [("base", 48, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
 
 
@@ -34,9 +34,9 @@ def netlist():
         note = "always on, so the base sees the same drain path as the bits" if group == "base" else ""
         lines.append(device(f"xs_{group}", "vbp", gate, f"d_{group}", "nfet_01v8_lvt", SWITCH, note))
     lines += ["", "* charge and discharge bias",
-              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", BIAS, "twin of the ramp source"),
+              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", BIAS, "twin of the ramp source; w/l 8 holds vbp near 0.33 v at tt and 0.26 v at ss, so the units keep their vds"),
               device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", BIAS),
-              device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", BIAS, "twin of the ramp sink"),
+              device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", BIAS, "twin of the ramp sink; w/l 8 holds vbn near 0.26 v, below vlh"),
               "", "* wire loads", "cw_in in vss 20f"]
     lines += [f"cw_d_{group} d_{group} vss {2 + count // 8}f" for group, count, _ in GROUPS]
     lines += ["cw_vbp vbp vss 5f", "cw_vbn vbn vss 3f", ".ends kusnap_dac", ""]

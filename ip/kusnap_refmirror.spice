@@ -17,5 +17,5 @@ xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.5
 xp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * output device
-xp3 iout vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short, so vdd moves its current by dibl
+xp3 iout vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ the mirror's length, so no threshold offset moves its ratio across process corners; w/l 12 gives about 1.5 times the branch current
 .ends kusnap_refmirror

@@ -14,12 +14,12 @@ INSERTION_VDD = 0.60
 EDGES = 4
 
 # the start-up leg overdrives the dac gate line, and the first periods run short until it has settled
-SETTLE_US = 100.0
+SETTLE_US = 200.0
 
 # the periods must agree this closely, or the timer was not in its steady state
 SETTLED = 0.005
 
-STOP_US = 450.0
+STOP_US = 650.0
 
 # the trigger's slow regenerative trip makes the period depend on the time step: 0.2 us steps at the
 # default reltol read 1.5 to 3 % off, while 50 ns steps at reltol 1e-4 agree with 10 ns steps within 0.05 %

@@ -28,3 +28,32 @@ node is preset high while EN is low (``xstr``).
 reference's supply current alternated between 2.5 nA and 107 nA on successive time points while every
 node voltage was steady, so a current read at one instant was wrong by a factor of two. Every run now
 uses Gear integration (``[spice] options`` in ``signoff/kusnap.toml``).
+
+## Schmitt trigger and buffer
+
+**The trigger tripped late, by about 0.12 V at each threshold, and squeezed the trim range.** The first
+trigger (M1 w=1 l=1, M2 w=8 l=0.5) drew 0.3 nA, so its output slewed at a few tens of mV/µs and the ramp
+ran on well past both thresholds: at tt, 27 °C and 0.60 V the capacitor swung from 0.05 to 0.56 V at code
+63 against static trips of 0.17 and 0.46 V, f(0) and f(63) read 14.5 and 26.4 kHz (bracket, schematic),
+and f(63)/f(0) = 1.82 lay below the production procedure's 2.0. Scaling every width alone did not help,
+because the output's capacitance grew with the current. Two causes were found by a ramp bench of the
+trigger and buffer alone: an lvt nfet carries about 2 nA/µm at 0.3 V whatever its length, so the trip
+current per unit of output capacitance is set by the thresholds and not by the size; and a single buffer
+inverter either loaded the trigger output or was too weak to close the feedback through M3 and M4
+quickly. Fix: short pfets (M1 l=0.35), wide nfets with M6 twice M2 so that V(N) stays low at the VHL
+trip, and a three-stage buffer whose small first stage has its threshold between V(N) and V(P) at the
+trips. At tt the overshoot at a 30 mV/µs ramp fell to 14 and 22 mV, and bracket read 22.3 and 46.5 kHz.
+At ss with 0.57 V and 0 °C the VLH trip is still slow (about 8 µs late at a 30 mV/µs ramp), because the
+nfet current at VLH is tiny there.
+
+**The EKV prediction of VLH is off by about 40 mV with the short M1.** n of the 0.35 µm pfet fits to 2.2,
+and the expressions with a single n per type no longer hold the short device well. The ekv rows are
+stretch rows; the figures stay printed and listed.
+
+## Production procedure
+
+**A straight line through the end codes missed the crossing by two codes.** With the trigger and buffer
+delays the frequency is not linear in the code: the line through f(0) = 22.3 kHz and f(63) = 46.5 kHz
+asked for code 25, and codes 25 and 24 both read above 32.0 kHz, so the procedure failed as it must.
+The procedure now interpolates on the period equation T = a/(48 + code) + b through the two end codes,
+which asks for code 24 on the same part (trim, tt, schematic).
