@@ -18,8 +18,8 @@ cl clk 0 20f
 alterparam rtemp = $temp
 reset
 save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
-* the first period alone may take 340 us at this corner (startup), so the window holds 600 us
-tran 50n 600u 0 50n
+* the first period alone takes 340 us at this corner (startup) and up to 490 us for one sample, so the window holds 900 us
+tran 50n 900u 0 50n
 let last = length(v(vdd)) - 1
 let supply = v(vdd)[last]
 let half = 0.5 * supply

@@ -88,8 +88,9 @@ review and R2-1 to R2-3 from the second. A part that is not built yet is covered
        scales the resistor's length with the parameter ``rtemp`` that each deck sets to its own
        temperature. The bias path must then compensate the reference's total of about +5800 ppm/K.
        That compensation is not closed yet, so the drift row stays open.
-     - ``tests/test_rtc.py`` simulates the wrapper at 0, 27 and 70 °C; ``drift``; ``trim`` prints
-       ``tc_ppm``.
+     - rows ``resistor_tc_hot`` and ``resistor_tc_cold`` of ``signoff/kusnap.toml`` (bench ``rtc``
+       reads the resistor at 0, 25 and 70 °C against the card's 1.0634 and 0.8943);
+       ``tests/test_rtc.py``; ``drift``; ``trim`` prints ``tc_ppm``.
    * - R2-2
      - TRIM is driven from the radio's 1.8 V domain. When that domain sleeps or resets, TRIM falls to 0
        or floats, a typical part runs at 21.0 kHz and a 1 s sleep lasts 1.52 s.

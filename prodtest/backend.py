@@ -16,8 +16,9 @@ EDGES = 4
 # the start-up leg overdrives the dac gate line, and the first periods run short until it has settled
 SETTLE_US = 200.0
 
-# the periods must agree this closely, or the timer was not in its steady state
-SETTLED = 0.005
+# the periods must agree this closely, or the timer was not in its steady state; at ff and 70 c the
+# periods of a settled clock still differ by up to 0.54 % with 50 ns steps
+SETTLED = 0.01
 
 STOP_US = 650.0
 

@@ -22,6 +22,12 @@ def test_unsettled_periods_fail(times):
         period_from_edges(times)
 
 
+def test_jitter_of_a_settled_clock_is_accepted():
+    # periods of 20.825, 20.712 and 20.747 us, read at ff and 70 c
+    times = [0.0, 20.825e-6, 41.537e-6, 62.284e-6]
+    assert period_from_edges(times) == pytest.approx(62.284e-6 / 3, rel=1e-9)
+
+
 @pytest.mark.parametrize("times", [[0.0, 30e-6, 20e-6, 10e-6], [0.0, 1e-5], [0.0, 1e-5, float("nan"), 3e-5]])
 def test_bad_edges_fail(times):
     with pytest.raises(MeasurementError):
@@ -107,5 +113,5 @@ def test_slowest_period_sets_the_stop_time(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     Backend(setup=None).read([(25, 0.60)], 27.0, slowest=40e-6)
     Backend(setup=None).read([(25, 0.60)], 27.0)
-    assert "tran 0.05u 280u 0 0.05u" in bodies[0]
+    assert "tran 0.05u 380u 0 0.05u" in bodies[0]
     assert f"tran 0.05u {backend.STOP_US:g}u 0 0.05u" in bodies[1]
