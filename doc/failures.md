@@ -57,3 +57,25 @@ delays the frequency is not linear in the code: the line through f(0) = 22.3 kHz
 asked for code 25, and codes 25 and 24 both read above 32.0 kHz, so the procedure failed as it must.
 The procedure now interpolates on the period equation T = a/(48 + code) + b through the two end codes,
 which asks for code 24 on the same part (trim, tt, schematic).
+
+## Bias path and trim range
+
+**At ss the DAC units ran out of drain voltage and compressed the trim range.** The charge-bias pfet
+diode (w=1 l=4) needed 0.47 V of source-gate voltage at ss, so vbp, which is also the drain of every
+DAC unit, sat at 0.13 V and the charging current at code 63 was only 2.18 times that at code 0. The
+bias diodes and their twins in the ramp are now w=16 l=2 (w/l 8, 32 µm² each), which lifts vbp to
+0.25 V at ss and the current ratio to 2.25.
+
+**A threshold offset in the reference output spread the charging current over process.** The output
+pfet of l=1 against the mirror's l=4 gave the supply coefficient by drain-induced barrier lowering, but
+its threshold offset moved with the process corner: the charging current at code 0 read −30 % at ss and
++41 % at ff against tt (27 °C, 0.60 V). With the output at the mirror's length the spread is −23 % and
++32 %, so f(0) at ff came under 32.0 kHz. The supply coefficient fell from 1.22 to 0.92 /V, which the
+drift row still has to recover.
+
+## Testbenches
+
+**One mismatch sample had not completed two periods within 400 µs.** At ss, 0.57 V and 0 °C the
+first rising clock edge of sample 41 came at 346 µs and the second at 487 µs, so mc_start read one full
+period although the timer had started. The power-up window of mc_start is now 900 µs, which gives 3 to
+7 full periods over the 50 samples; the time to the first period is judged by startup.
