@@ -4,7 +4,7 @@
 from pathlib import Path
 
 UNIT = dict(w=2, l=10)
-INPUT = dict(w=56, l=2)
+INPUT = dict(w=85, l=0.25)
 SWITCH = dict(w=1, l=0.5)
 BIAS = dict(w=16, l=2)
 GROUPS = [("base", 48, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
@@ -23,7 +23,7 @@ def netlist():
              ".subckt kusnap_dac vdd vss in trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn", "",
              "* input diode",
              device("xin", "in", "in", "vss", "nfet_01v8_lvt", INPUT,
-                    "sets a unit near 0.27 nA from 27 nA, and l=2 keeps its gate small beside the units"),
+                    "l=0.25 against the units' l=10: the short diode's higher threshold falls with temperature and tracks the resistor over process, so the charging current moves about -2600 ppm/K like the window, and its ss to ff ratio is 0.79 in place of 0.59; its length must be drawn exactly"),
              "", "* units, switched in their drains"]
     for group, count, gate in GROUPS:
         for index in range(count):

@@ -18,8 +18,8 @@ xsink sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=3
 xreset vc enb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * timing capacitor
-* about 0.88 pf: f(0) near 21.4 khz at tt, 27 c, 0.60 v with the trigger's 0.27 v window and its delays
-xct vc vss sky130_fd_pr__cap_mim_m3_1 w=20.8 l=20.8
+* about 1.1 pf: f(0) near 21.7 khz at tt, 27 c, 0.60 v with the trigger's 0.22 v window
+xct vc vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2
 
 cw_source source vss 2f
 cw_sink sink vss 2f

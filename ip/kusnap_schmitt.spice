@@ -7,16 +7,18 @@
 .subckt kusnap_schmitt vdd vss in out fb
 
 * input pair
-* short pfet: strong enough at vdd - vhl = 0.12 v to slew out within 1 us at the code-63 ramp
-xm1 out in p vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wide nfet: sinks the trip current at vlh with only vin on its gate; with m6 sets vhl near 0.48 v
-xm2 out in n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* short pfet: slews out within about 0.3 us of the vhl trip at tt; predicted vhl 0.50 v at tt, 0.60 v
+xm1 out in p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wide nfet: sinks the trip current at vlh with only vin on its gate; predicted vlh 0.26 v at tt, 0.60 v
+* drawn as 4 fingers with shared drains, which halves the drain junction on out
+xm2 out in n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=3.48 as=3.48 pd=13.16 ps=13.16
 
 * degeneration diodes
-* sets v(p) near 0.38 v at the vlh trip, and with m1 vlh near 0.21 v
-xm5 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice m2: keeps v(n) low at the vhl trip, so out falls well below the buffer's threshold
-xm6 n n vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* strong enough that v(p) stays near 0.45 v while it feeds the vlh transition
+xm5 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight times m2 keeps v(n) low at the vhl trip, so out falls well below the buffer's threshold;
+* drawn as 8 fingers with shared drains
+xm6 n n vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.5 ad=27.84 as=27.84 pd=196.6 ps=196.6
 
 * bypasses gated by fb
 * shorts m6 while clk is high; at a full 0.6 v gate it carries microamps against nanoamps in m6
@@ -25,6 +27,6 @@ xm3 n fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xm4 p fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 cw_p p vss 1f
-cw_n n vss 2f
+cw_n n vss 4f
 cw_out out vss 1f
 .ends kusnap_schmitt

@@ -13,14 +13,15 @@ INSERTION_VDD = 0.60
 # rising clock edges read after SETTLE_US, three whole periods
 EDGES = 4
 
-# the start-up leg overdrives the dac gate line, and the first periods run short until it has settled
-SETTLE_US = 200.0
+# the start-up leg overdrives the dac gate line, and the first periods run off until it has settled,
+# which takes up to 300 us at ss and 0 c
+SETTLE_US = 300.0
 
 # the periods must agree this closely, or the timer was not in its steady state; at ff and 70 c the
 # periods of a settled clock still differ by up to 0.54 % with 50 ns steps
 SETTLED = 0.01
 
-STOP_US = 650.0
+STOP_US = 750.0
 
 # the trigger's slow regenerative trip makes the period depend on the time step: 0.2 us steps at the
 # default reltol read 1.5 to 3 % off, while 50 ns steps at reltol 1e-4 agree with 10 ns steps within 0.05 %

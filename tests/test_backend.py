@@ -113,5 +113,5 @@ def test_slowest_period_sets_the_stop_time(monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     Backend(setup=None).read([(25, 0.60)], 27.0, slowest=40e-6)
     Backend(setup=None).read([(25, 0.60)], 27.0)
-    assert "tran 0.05u 380u 0 0.05u" in bodies[0]
+    assert "tran 0.05u 480u 0 0.05u" in bodies[0]
     assert f"tran 0.05u {backend.STOP_US:g}u 0 0.05u" in bodies[1]
