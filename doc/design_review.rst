@@ -26,15 +26,18 @@ review and R2-1 to R2-3 from the second. A part that is not built yet is covered
      - With a PTAT charging current and ΔV = 0.39·VDD + 0.50·φ·ln Λ, the frequency rises 13 % at
        70 °C and 0.57 V and falls 10 % at 0 °C and 0.63 V.
      - serious
-     - The bias path gives the charging current the supply and temperature coefficients of ΔV. The
-       supply coefficient comes from the reference's short output device. The temperature
-       compensation is open, see R2-1.
+     - The bias path gives the charging current the temperature coefficient of ΔV through the
+       threshold offset between the short DAC input diode (l=0.25) and the long units (l=10). The
+       supply coefficient (0.95 /V at tt) is not matched yet; drift is met at tt and open at slow and
+       fast.
      - ``trim`` prints ``dlni_dvdd`` and ``tc_ppm``; ``drift`` on the 3 × 3 grid (pending while unmet).
    * - DR3
      - Both thresholds move by about 49 mV between ss and ff, so a window centred at tt leaves VLH or
        VDD − VHL under 2φ at the ends.
      - serious
-     - The window is sized at ss with 0.57 V and 0 °C and at ff with 0.57 V and 70 °C, with ln Λ near 4.
+     - The window is checked at ss with 0.57 V and 0 °C and at ff with 0.57 V and 70 °C. The
+       trigger's sizes are set by its trip speed, which leaves ln Λ at −1.7; VLH and VDD − VHL stay at
+       or above 64 mV over the drift grid at every corner.
      - ``drift`` and ``mc_start`` print ``vlh_mv`` and ``vdd_vhl_mv``.
    * - DR4
      - At slow, 0 °C and 0.57 V a 5 to 11 nA branch needs 77 to 600 µs to slew the several pF of DAC
@@ -87,7 +90,8 @@ review and R2-1 to R2-3 from the second. A part that is not built yet is covered
      - Every testbench applies the card's TC1 and TC2 through the resistor wrapper ``kusnap_rtc``, which
        scales the resistor's length with the parameter ``rtemp`` that each deck sets to its own
        temperature. The bias path must then compensate the reference's total of about +5800 ppm/K.
-       That compensation is not closed yet, so the drift row stays open.
+       The DAC input diode's threshold offset now gives about −2800 ppm/K against the window's
+       fall; drift is met at tt and still open at slow and fast.
      - rows ``resistor_tc_hot`` and ``resistor_tc_cold`` of ``signoff/kusnap.toml`` (bench ``rtc``
        reads the resistor at 0, 25 and 70 °C against the card's 1.0634 and 0.8943);
        ``tests/test_rtc.py``; ``drift``; ``trim`` prints ``tc_ppm``.

@@ -55,36 +55,35 @@ All figures below are from the schematic (no layout has been drawn yet), with ev
 areas and estimated wire loads. They come from one `signoff run signoff/kusnap.toml` (report in `build/signoff/kusnap/report.json`,
 other printed figures in each run's log under `build/signoff/kusnap/spec`). The corners are tt (0.60 V, 27 °C), slow (ss, high R and C, 0.57 V,
 0 °C) and fast (ff, low R and C, 0.63 V, 70 °C); rows marked "at 27 °C, 0.60 V" hold that point at each
-process corner. A dash is a figure that the run could not give, with the reason under the table.
+process corner.
 
 | Bench | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 21.45 | 12.98 | 31.21 |
-| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 45.24 | **24.57** | 69.17 |
-| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | −0.56 (code 26) | — (a) | −0.37 (code 1) |
-| trim | d ln I/dVDD of the charging current (/V) | near +1.3 | 0.92 | — (a) | 0.86 |
-| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | +7122 | — (a) | +7686 |
-| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | **−30.4 to +49.0** | — (a) | **−20.3 to +51.3** |
-| drift | VLH over the grid (mV) | at least 2φ | 180 to 237 | — (a) | 260 to 282 |
-| drift | VDD − VHL over the grid (mV) | at least 2φ | 101 to 147 | — (a) | 61 to 106 |
-| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | −0.56 | — (a) | +50.3 (b) |
-| clock | rail_gap_pct (%) | at most 10 | 0 | — (a) | 0 |
-| mc_start | full_periods, 50 samples (0.57 V, 0 °C) | at least 2 | | 3 to 7 | |
-| mc_start | hyst_mv, 50 samples | at least 50 | | 332 to 394 | |
+| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 21.50 | 16.48 | 27.73 |
+| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 47.47 | 33.97 | 62.12 |
+| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.40 (code 25) | −0.12 (code 54) | +0.68 (code 8) |
+| trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.95 | 1.24 | 0.88 |
+| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −2821 | −2622 | −1475 |
+| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −1.6 to +8.8 | **−12.6 to +15.9** | **−1.9 to +19.8** |
+| drift | VLH over the grid (mV) | at least 2φ | 256 to 312 | 155 to 264 | 311 to 355 |
+| drift | VDD − VHL over the grid (mV) | at least 2φ | 103 to 129 | 138 to 171 | 64 to 97 |
+| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.40 | −12.7 (a) | +14.7 (a) |
+| clock | rail_gap_pct (%) | at most 10 | 0 | 0 | 0 |
+| mc_start | full_periods, 50 samples (0.57 V, 0 °C) | at least 2 | | 7 to 13 | |
+| mc_start | hyst_mv, 50 samples | at least 50 | | 228 to 259 | |
 | mc_start | out_low_pct and out_high_pct, 50 samples | at most 10, at least 90 | | 0 and 100 | |
-| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 20 to 107 and 107 to 180 | |
-| startup | t_first_us, code 0 and code 63 | at most 300 | 153 and 98 | **340** and 227 | 72 and 46 |
+| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 168 to 197 and 124 to 166 | |
+| startup | t_first_us, code 0 and code 63 | at most 300 | 165 and 101 | 261 and 186 | 99 and 57 |
 | ref_start | t_settle_us after power-up and after EN | at most 300 | 29 and 33 | 71 and 137 | 10 and 11 |
-| power | p_nw at code 63 | at most 150 | 73.9 | | |
-| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 13.7 to 22.2 | 4.8 to 6.2 | 36.3 to 58.2 |
-| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 37.9 to 47.1 | 16.0 to 23.6 | 66.1 to 71.1 |
-| rtc | resistor at 70 °C and at 0 °C over 25 °C | 0.889 to 0.899, 1.058 to 1.068 | 0.8943 and 1.0634 | | |
+| power | p_nw at code 63 | at most 150 | 81.3 | | |
+| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 14.3 to 22.2 | 5.3 to 8.3 | 40.1 to 56.8 |
+| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 28.1 to 34.0 | 21.5 to 25.9 | 49.7 to 73.0 |
+| rtc | resistor at 70 °C and at 0 °C over 25 °C | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
-Figures in bold miss their limit. (a) At slow the production procedure rejects the part, because
-f(63)/f(0) = 1.90 lies below 2.0, so trim, drift and clock give no figure there. (b) clock_typical is
-judged at tt only; at fast the figure is the drift of the trimmed part at 0.63 V and 70 °C. The
-trigger's VLH trip is slow at ss and 0 °C, which accounts for the long first period at slow and for
-the low VLH that mc_start reads at the running trips.
+Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slow and fast the figure
+is the drift of the trimmed part at the corner's own supply and temperature. The drift misses at slow
+and fast come from the hysteresis window, which shrinks with temperature faster at those corners than
+the charging current falls (`doc/attempts/drift.md`).
 
 ## Open items
 

@@ -46,9 +46,17 @@ trips. At tt the overshoot at a 30 mV/µs ramp fell to 14 and 22 mV, and bracket
 At ss with 0.57 V and 0 °C the VLH trip is still slow (about 8 µs late at a 30 mV/µs ramp), because the
 nfet current at VLH is tiny there.
 
-**The EKV prediction of VLH is off by about 40 mV with the short M1.** n of the 0.35 µm pfet fits to 2.2,
+**The EKV prediction of VLH is off by 30 to 70 mV with the short pfets.** n of the 0.35 µm pfet fits to 2.2,
 and the expressions with a single n per type no longer hold the short device well. The ekv rows are
 stretch rows; the figures stay printed and listed.
+
+**At ss the VLH trip still lagged, and f(63)/f(0) read 1.90, so the trim rejected the slow part.**
+With M1 of w=0.42 and M5 of w=1 l=0.5 the trigger overshot VLH by 0.12 V at ss, 27 °C and a 30 mV/µs
+ramp, because the current that lifts the output at that trip comes through the M5 diode at a small
+source-gate voltage. M5 is now w=4 l=0.35 and M1 w=3 l=0.35, M6 is eight times M2 so that V(N) stays low,
+and M2 and M6 are drawn as fingers with shared drains, which halves the drain junction on the output.
+The overshoot at ss fell to 36 mV and f(63)/f(0) at slow rose to 2.06 (bracket, schematic). The window
+narrowed to 0.22 V at tt, and ln Λ became −1.7, so the window now shrinks with temperature.
 
 ## Production procedure
 
@@ -79,3 +87,10 @@ drift row still has to recover.
 first rising clock edge of sample 41 came at 346 µs and the second at 487 µs, so mc_start read one full
 period although the timer had started. The power-up window of mc_start is now 900 µs, which gives 3 to
 7 full periods over the 50 samples; the time to the first period is judged by startup.
+
+**The charging current rose 7100 ppm/K while the window shrank with temperature.** With the kit's TC
+applied to the resistor, the reference current rises by its PTAT share and by the resistor's fall, and
+the trimmed part drifted −30 to +49 % at tt. The DAC input diode is now l=0.25 against the units' l=10:
+its threshold sits above theirs (reverse short-channel effect), so the unit current goes as exp(δ/(n·φ)),
+which falls with temperature and rises at ss. The charging current now moves about −2800 ppm/K, and
+drift at tt reads −1.6 to +8.8 %. The row still misses at slow and fast (doc/attempts/drift.md).

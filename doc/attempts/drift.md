@@ -3,8 +3,8 @@
 The drift row needs the charging current to follow the hysteresis window ΔV in supply and temperature
 (DR2), and the reference's resistor now carries the kit's TC1 and TC2 through `kusnap_rtc` (R2-1), so
 the bias path must bring the reference's total of about +5800 ppm/K down to that of ΔV. Each attempt
-below was run with `bench/biaspath.py` (`coefficients`, code 25) at tt on the schematic. None closed
-the gap; the drift row stays on `signoff/pending`.
+below was run with `bench/biaspath.py` (`coefficients`, code 25) at tt on the schematic. Attempt 5
+meets the row at tt; slow and fast still miss, so the row stays on `signoff/pending`.
 
 ## Attempt 1: DAC input diode at a different length from the units
 
@@ -26,10 +26,26 @@ length. The output device went back to l=4 for the trim range, and the supply co
 A still shorter output device gave +5530 ppm/K, but d ln I/dVDD rose to 2.03 /V, far above the
 +1.3 /V that ΔV needs, so it was dropped.
 
+## Attempt 4: DAC input diode at l=0.35
+
+With the trigger resized for speed, ln Λ became negative (−1.7 at tt), so the window shrinks with
+temperature (about −3300 ppm/K at tt) and the charging current must fall with temperature too. A short
+DAC input diode has a threshold well above that of the l=10 units (reverse short-channel effect), and
+the unit current then goes as exp(δ/(n·φ)), which falls with temperature and rises at ss. At l=0.35
+(w=50) the charging current moved +233 ppm/K and its ss to ff ratio at 27 °C and 0.60 V rose from 0.59
+to 0.79. Result: drift at tt read −6.2 to +22.2 % (from −30.4 to +49.0 %).
+
+## Attempt 5: DAC input diode at l=0.25
+
+At l=0.25 (w=85) the charging current moves about −2800 ppm/K (trim, tt) with the same process ratio.
+Shorter diodes overshoot: at l=0.18 the current falls 6800 ppm/K, and at l=0.15 ss carries three times
+the current of ff. Result: see the figures below and the results table of the README.
+
 ## Where it stands
 
-With the output device at the mirror's length, `trim` at tt prints the two coefficients of the present
-circuit. A compensation of about −5500 ppm/K needs a temperature-dependent ratio in the bias path of a
-size that threshold offsets between like devices do not give; a second resistor of another kind (with
-a positive TC) in the bias path, or a CTAT term added to the charging current, are the candidates for
-the next attempt.
+With attempt 5 in place, `signoff run signoff/kusnap.toml` (schematic) reads drift of −1.6 to +8.8 % at
+tt, −12.6 to +15.9 % at slow and −1.9 to +19.8 % at fast. The worst points are 70 °C with 0.57 V and, at
+slow, 0 °C with 0.57 V. The window shrinks with temperature faster at ss and ff than at tt, and its
+supply coefficient (about 2 /V) is twice that of the charging current (0.95 /V at tt). Matching the
+supply coefficient, and a window whose temperature coefficient does not move with the corner, are the
+candidates for the next attempt.
