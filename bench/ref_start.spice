@@ -25,6 +25,16 @@ xdac vdd 0 iout trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn kusnap_dac
 cvbp vbp vdd 100f
 cvbn vbn 0 100f
 
+* a second reference and dac on a 10 ms supply ramp, en following the supply
+vslow vslow 0 pwl(0 0 10m {vdd})
+vslowref vslowref 0 pwl(0 0 10m {vdd})
+rens vslow ens2 10k
+rslow1 vslow his2 10k
+xiref2 vslowref 0 ens2 enb2 iout2 kusnap_iref
+xdac2 vslow 0 iout2 his2 0 0 his2 his2 0 vbp2 vbn2 kusnap_dac
+cvbp2 vbp2 vslow 100f
+cvbn2 vbn2 0 100f
+
 .control
 alterparam rtemp = $temp
 reset
@@ -41,6 +51,7 @@ meas tran t_last when dev=0.05 cross=last to=199u
 meas tran t_supply when supply=0.9 rise=1
 let t_settle_us = (t_last - t_supply)*1e6
 let iref_na = -iref_up*1e9
+set iref_settled = $&iref_up
 print t_settle_us iref_na
 
 * enable window
@@ -50,5 +61,12 @@ meas tran t_last_en when dev_en=0.05 cross=last from=231u
 meas tran t_enable when enable=0.5 rise=1 from=220u
 let t_settle_us = (t_last_en - t_enable)*1e6
 print t_settle_us
+
+* slow ramp: the current 300 us after the ramp against that of the 10 us ramp, settled
+save i(vslowref)
+tran 1u 10.3m 0 2u
+meas tran islow find i(vslowref) at=10.3m
+let slow_ramp_dev_pct = 100*abs(islow/$iref_settled - 1)
+print slow_ramp_dev_pct
 .endc
 .end

@@ -45,7 +45,8 @@ review and R2-1 to R2-3 from the second. A part that is not built yet is covered
      - serious
      - nfet DAC units, and a start-up leg that slews the reference and the DAC gate line and then lets
        go.
-     - ``startup`` at codes 0 and 63; ``ref_start`` with the whole DAC load.
+     - ``startup`` at codes 0 and 63; ``ref_start`` with the whole DAC load, after a 10 µs ramp, after
+       EN and after a 10 ms ramp (row ``reference_start_slow_ramp`` of ``signoff/kusnap.toml``).
    * - DR5
      - A halved f(0) reading passes the slope and range checks and the procedure keeps a code 12 % off.
      - serious

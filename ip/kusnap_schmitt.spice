@@ -1,15 +1,17 @@
 * kusnap schmitt trigger: six-transistor inverting trigger in weak inversion
 * in: the timing capacitor; out: to the buffer; fb: the buffer output clk, which closes the loop (DR1).
-* Sizes follow equations (8) and (12) of the reference with n and I0 from bench/ekv.py at these sizes.
+* The thresholds are predicted by equations (8) and (12) of the reference, with n and I0 from
+* bench/ekv.py at these sizes (ln lambda = -1.7): vhl 0.507 v and vlh 0.258 v at tt and 0.60 v, against
+* 0.491 v and 0.287 v simulated.
 * The trip speed is set by the current at each trip over the capacitance of out: the pfets are short,
 * because a 0.35 um lvt pfet carries about 20x the current per width of a 1 um one, and the nfets are
 * wide, because an lvt nfet carries about 2 nA/um at 0.3 V whatever its length.
 .subckt kusnap_schmitt vdd vss in out fb
 
 * input pair
-* short pfet: slews out within about 0.3 us of the vhl trip at tt; predicted vhl 0.50 v at tt, 0.60 v
+* short pfet: slews out within about 0.3 us of the vhl trip at tt
 xm1 out in p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wide nfet: sinks the trip current at vlh with only vin on its gate; predicted vlh 0.26 v at tt, 0.60 v
+* wide nfet: sinks the trip current at vlh with only vin on its gate
 * drawn as 4 fingers with shared drains, which halves the drain junction on out
 xm2 out in n vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=3.48 as=3.48 pd=13.16 ps=13.16
 

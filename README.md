@@ -75,6 +75,7 @@ process corner.
 | mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 168 to 197 and 124 to 166 | |
 | startup | t_first_us, code 0 and code 63 | at most 300 | 165 and 101 | 261 and 186 | 99 and 57 |
 | ref_start | t_settle_us after power-up and after EN | at most 300 | 29 and 33 | 71 and 137 | 10 and 11 |
+| ref_start | slow_ramp_dev_pct, 300 µs after a 10 ms supply ramp (%) | at most 5 | 0.00 | 0.00 | 0.00 |
 | power | p_nw at code 63 | at most 150 | 81.3 | | |
 | ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 14.3 to 22.2 | 5.3 to 8.3 | 40.1 to 56.8 |
 | ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 28.1 to 34.0 | 21.5 to 25.9 | 49.7 to 73.0 |
@@ -84,6 +85,10 @@ Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slo
 is the drift of the trimmed part at the corner's own supply and temperature. The drift misses at slow
 and fast come from the hysteresis window, which shrinks with temperature faster at those corners than
 the charging current falls (`doc/attempts/drift.md`).
+
+![Drift over supply and temperature at each corner](doc/plots/drift.png)
+
+The plot is written by `python3 doc/plots/drift.py` from the drift runs of the same sign-off run.
 
 ## Open items
 
