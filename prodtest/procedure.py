@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 FIRST_CODE = 0
 LAST_CODE = 63
 RATIO_RANGE = (2.0, 2.5)
+BASE_UNITS = 48
 
 
 class TrimError(Exception):
@@ -41,24 +42,20 @@ def frequency(code, period):
     return 1.0 / seconds
 
 
-BASE_UNITS = 48
-
-
-def model_period(code, period_first, period_last):
-    """The period equation T = a / (48 + code) + b through the readings at the two end codes.
+def period_equation(period_first, period_last):
+    """a and b of the period equation T = a / (48 + code) + b through the readings at the two end codes.
 
     The charging current is proportional to 48 + code, so the ramp time goes as 1 / (48 + code), and the
-    trigger and buffer delays add a constant b. Both end readings fix a and b.
+    trigger and buffer delays add a constant b.
     """
     a = (period_first - period_last) / (1.0 / (BASE_UNITS + FIRST_CODE) - 1.0 / (BASE_UNITS + LAST_CODE))
-    b = period_first - a / (BASE_UNITS + FIRST_CODE)
-    return a / (BASE_UNITS + code) + b, a, b
+    return a, period_first - a / (BASE_UNITS + FIRST_CODE)
 
 
 def trim(measure_period, target_hz=32000.0):
     """Measure codes 0 and 63, interpolate, measure the neighbour across the target, and keep the nearer code.
 
-    The interpolation follows the period equation through the end codes (model_period), which holds the
+    The interpolation follows the period equation through the end codes (period_equation), which holds the
     trigger's delays as well as the ramp; the local step that the kept code is held to is that of the same
     equation at the kept code.
     """
@@ -80,10 +77,12 @@ def trim(measure_period, target_hz=32000.0):
     if not low <= target_hz <= high:
         raise TrimError(f"target {target_hz:.1f} Hz lies outside the trim range {low:.1f} to {high:.1f} Hz")
 
-    # interpolated code, on the period equation
-    _, a, b = model_period(FIRST_CODE, 1.0 / low, 1.0 / high)
-    if not 1.0 / target_hz > b:
-        raise TrimError(f"the end codes put {1e6 * b:.3f} us of delay in each period, longer than the target period")
+    # interpolated code, on the period equation; the range check above keeps 1 / target_hz above b
+    a, b = period_equation(1.0 / low, 1.0 / high)
+
+    def predicted_hz(code):
+        return 1.0 / (a / (BASE_UNITS + code) + b)
+
     exact = a / (1.0 / target_hz - b) - BASE_UNITS
     code = min(LAST_CODE, max(FIRST_CODE, round(exact)))
     middle = read(code)
@@ -101,7 +100,7 @@ def trim(measure_period, target_hz=32000.0):
 
     # nearer code, within half of the step that the period equation predicts there
     kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
-    step = 1.0 / (a / (BASE_UNITS + kept + 1) + b) - 1.0 / (a / (BASE_UNITS + kept) + b)
+    step = predicted_hz(kept + 1) - predicted_hz(kept)
     if abs(kept_hz - target_hz) > 0.5 * step:
         raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than half a local step ({step:.1f} Hz) "
                         f"from {target_hz:.1f} Hz")

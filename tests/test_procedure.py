@@ -63,7 +63,7 @@ def test_delayed_part_is_found_in_four_readings():
     assert set(reader.asked) == {0, 63, 21, 22}
 
 
-def test_delay_longer_than_the_target_period_fails():
+def test_target_above_a_delayed_part_fails():
     table = {code: 1 / (21000.0 * (48 + code) / 48) + 40e-6 for code in range(64)}
     with pytest.raises(TrimError):
         trim(Reader(table), target_hz=1 / (20e-6))
