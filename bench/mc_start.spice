@@ -18,7 +18,7 @@ cl clk 0 20f
 alterparam rtemp = $temp
 reset
 save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
-* the first period alone takes 340 us at this corner (startup) and up to 490 us for one sample, so the window holds 900 us
+* a sample of an earlier circuit took 490 us to its second rising edge at this corner, so the window holds 900 us
 tran 50n 900u 0 50n
 let last = length(v(vdd)) - 1
 let supply = v(vdd)[last]

@@ -23,7 +23,7 @@ def netlist():
              ".subckt kusnap_dac vdd vss in trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn", "",
              "* input diode",
              device("xin", "in", "in", "vss", "nfet_01v8_lvt", INPUT,
-                    "l=0.25 against the units' l=10: the short diode's higher threshold falls with temperature and tracks the resistor over process, so the charging current moves about -2600 ppm/K like the window, and its ss to ff ratio is 0.79 in place of 0.59; its length must be drawn exactly"),
+                    "l=0.25 against the units' l=10: the short diode's higher threshold falls with temperature and tracks the resistor over process, so the charging current moves about -2800 ppm/K like the window, and its ss to ff ratio is 0.79 in place of 0.59; its length must be drawn exactly"),
              "", "* units, switched in their drains"]
     for group, count, gate in GROUPS:
         for index in range(count):

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry names the failure, its cause and the fix. Figures come from the schematic runs named.
+Each entry names the failure, its cause and the fix. Every figure comes from the schematic. Where no bench is named, it comes from a short transient of the block alone that was run while designing and is not kept in the project.
 
 ## Reference start-up
 
@@ -42,11 +42,11 @@ current per unit of output capacitance is set by the thresholds and not by the s
 inverter either loaded the trigger output or was too weak to close the feedback through M3 and M4
 quickly. Fix: short pfets (M1 l=0.35), wide nfets with M6 twice M2 so that V(N) stays low at the VHL
 trip, and a three-stage buffer whose small first stage has its threshold between V(N) and V(P) at the
-trips. At tt the overshoot at a 30 mV/µs ramp fell to 14 and 22 mV, and bracket read 22.3 and 46.5 kHz.
+trips. At tt the overshoot at a 30 mV/µs ramp fell to 14 and 22 mV (trigger and buffer alone), and bracket read 22.3 and 46.5 kHz.
 At ss with 0.57 V and 0 °C the VLH trip is still slow (about 8 µs late at a 30 mV/µs ramp), because the
 nfet current at VLH is tiny there.
 
-**The EKV prediction of VLH is off by 30 to 70 mV with the short pfets.** n of the 0.35 µm pfet fits to 2.2,
+**The EKV prediction of VLH is off by 30 to 70 mV with the short pfets.** n of the 0.35 µm pfet fits to 2.2 (ekv, schematic),
 and the expressions with a single n per type no longer hold the short device well. The ekv rows are
 stretch rows; the figures stay printed and listed.
 
@@ -55,7 +55,7 @@ With M1 of w=0.42 and M5 of w=1 l=0.5 the trigger overshot VLH by 0.12 V at ss, 
 ramp, because the current that lifts the output at that trip comes through the M5 diode at a small
 source-gate voltage. M5 is now w=4 l=0.35 and M1 w=3 l=0.35, M6 is eight times M2 so that V(N) stays low,
 and M2 and M6 are drawn as fingers with shared drains, which halves the drain junction on the output.
-The overshoot at ss fell to 36 mV and f(63)/f(0) at slow rose to 2.06 (bracket, schematic). The window
+The overshoot at ss fell to 36 mV (trigger and buffer alone) and f(63)/f(0) at slow rose to 2.06 (bracket, schematic). The window
 narrowed to 0.22 V at tt, and ln Λ became −1.7, so the window now shrinks with temperature.
 
 ## Production procedure
@@ -78,19 +78,19 @@ bias diodes and their twins in the ramp are now w=16 l=2 (w/l 8, 32 µm² each),
 pfet of l=1 against the mirror's l=4 gave the supply coefficient by drain-induced barrier lowering, but
 its threshold offset moved with the process corner: the charging current at code 0 read −30 % at ss and
 +41 % at ff against tt (27 °C, 0.60 V). With the output at the mirror's length the spread is −23 % and
-+32 %, so f(0) at ff came under 32.0 kHz. The supply coefficient fell from 1.22 to 0.92 /V, which the
++32 % (reference, DAC and ramp alone), so f(0) at ff came under 32.0 kHz. The supply coefficient fell from 1.22 to 0.92 /V (trim), which the
 drift row still has to recover.
 
 ## Testbenches
 
 **One mismatch sample had not completed two periods within 400 µs.** At ss, 0.57 V and 0 °C the
 first rising clock edge of sample 41 came at 346 µs and the second at 487 µs, so mc_start read one full
-period although the timer had started. The power-up window of mc_start is now 900 µs, which gives 3 to
-7 full periods over the 50 samples; the time to the first period is judged by startup.
+period although the timer had started. The power-up window of mc_start is now 900 µs, in which the
+present circuit gives 7 to 13 full periods over the 50 samples (signoff run); the time to the first period is judged by startup.
 
 **The charging current rose 7100 ppm/K while the window shrank with temperature.** With the kit's TC
 applied to the resistor, the reference current rises by its PTAT share and by the resistor's fall, and
-the trimmed part drifted −30 to +49 % at tt. The DAC input diode is now l=0.25 against the units' l=10:
+the trimmed part drifted −30 to +49 % at tt (drift). The DAC input diode is now l=0.25 against the units' l=10:
 its threshold sits above theirs (reverse short-channel effect), so the unit current goes as exp(δ/(n·φ)),
 which falls with temperature and rises at ss. The charging current now moves about −2800 ppm/K, and
-drift at tt reads −1.6 to +8.8 %. The row still misses at slow and fast (doc/attempts/drift.md).
+drift at tt reads −1.6 to +8.8 % (drift). The row still misses at slow and fast (doc/attempts/drift.md).
