@@ -8,6 +8,9 @@ LAST_CODE = 63
 RATIO_RANGE = (2.0, 2.5)
 BASE_UNITS = 48
 
+# the step measured between the two codes read near the target, against the period equation's
+STEP_RANGE = (0.5, 2.0)
+
 
 class TrimError(Exception):
     """The part or its readings can't be trimmed; the message says why."""
@@ -56,8 +59,9 @@ def trim(measure_period, target_hz=32000.0):
     """Measure codes 0 and 63, interpolate, measure the neighbour across the target, and keep the nearer code.
 
     The interpolation follows the period equation through the end codes (period_equation), which holds the
-    trigger's delays as well as the ramp; the local step that the kept code is held to is that of the same
-    equation at the kept code.
+    trigger's delays as well as the ramp. The two codes read near the target must bracket it, the step
+    between them must lie within STEP_RANGE of the step that the same equation predicts there, and the kept
+    code must lie within half of the equation's local step at that code.
     """
     readings = {}
 
@@ -97,6 +101,13 @@ def trim(measure_period, target_hz=32000.0):
     if not below <= target_hz <= above:
         raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, "
                         f"which do not bracket {target_hz:.1f} Hz")
+
+    # a reading garbled by a factor of two can still bracket the target, but not with the right step
+    measured_step = above - below
+    predicted_step = abs(predicted_hz(neighbour) - predicted_hz(code))
+    if not STEP_RANGE[0] * predicted_step <= measured_step <= STEP_RANGE[1] * predicted_step:
+        raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, a step of "
+                        f"{measured_step:.1f} Hz against {predicted_step:.1f} Hz from the period equation")
 
     # nearer code, within half of the step that the period equation predicts there
     kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))

@@ -121,3 +121,47 @@ def test_other_target():
     result = trim(Reader(periods("typical_periods")), target_hz=42000.0)
     assert result.code == 48
     assert abs(result.error_pct) < 1.04
+
+
+# (part, interpolated code, its neighbour, kept code) with the true readings
+NEAR_TARGET = [
+    ("typical_periods", 25, 26, 25),
+    ("bowed_slightly_periods", 25, 24, 25),
+    ("bowed_up_periods", 25, 24, 24),
+    ("bowed_down_periods", 25, 26, 26),
+]
+
+
+@pytest.mark.parametrize("name, middle, neighbour, kept", NEAR_TARGET)
+def test_near_target_cases_trim_as_labelled(name, middle, neighbour, kept):
+    reader = Reader(periods(name))
+    assert trim(reader).code == kept
+    assert reader.asked[2:] == [middle, neighbour]
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+@pytest.mark.parametrize("name, middle, neighbour, kept", NEAR_TARGET)
+def test_halved_or_doubled_neighbour_reading_fails(name, middle, neighbour, kept, factor):
+    table = periods(name)
+    with pytest.raises(TrimError):
+        trim(Reader(table, {neighbour: table[neighbour] * factor}))
+
+
+@pytest.mark.parametrize("name, middle, neighbour, factor", [
+    ("typical_periods", 25, 26, 0.5), ("bowed_slightly_periods", 25, 24, 2.0),
+    ("bowed_up_periods", 25, 24, 2.0), ("bowed_down_periods", 25, 26, 0.5)])
+def test_garbled_neighbour_that_still_brackets_fails_on_the_step(name, middle, neighbour, factor):
+    # the neighbour's garbled reading lies on the same side of 32.0 kHz as its true one
+    table = periods(name)
+    assert (1 / table[neighbour] > 32000.0) == (1 / (table[neighbour] * factor) > 32000.0)
+    with pytest.raises(TrimError, match="step"):
+        trim(Reader(table, {neighbour: table[neighbour] * factor}))
+
+
+@pytest.mark.parametrize("factor", [0.55, 1.9])
+def test_step_off_by_less_than_two_is_accepted(factor):
+    # codes 25 and 26 read 31937.5 and 32375 Hz; their step is scaled about code 25's reading
+    table = periods("typical_periods")
+    step_hz = (1 / table[26] - 1 / table[25]) * factor
+    result = trim(Reader(table, {26: 1 / (1 / table[25] + step_hz)}))
+    assert result.code == 25

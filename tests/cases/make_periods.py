@@ -3,14 +3,19 @@
 from pathlib import Path
 
 PARTS = {
-    "typical_periods": (21000.0, 0.0, "typical part: f(code) = 21.0 kHz * (48 + code) / 48"),
-    "slow_periods": (16170.0, 0.3e-6, "slow part: 23 % below typical, plus 0.3 us of trigger delay in each period"),
-    "fast_periods": (27930.0, 0.0, "fast part: 33 % above typical"),
-    "narrow_periods": (13000.0, 0.0, "part whose code 63 stays below 32.0 kHz"),
-    "delayed_periods": (25000.0, 3.7e-6, "typical ramp plus 3.7 us of trigger and buffer delay in each period"),
+    "typical_periods": (21000.0, 0.0, 0.0, "typical part: f(code) = 21.0 kHz * (48 + code) / 48"),
+    "slow_periods": (16170.0, 0.3e-6, 0.0, "slow part: 23 % below typical, plus 0.3 us of trigger delay in each period"),
+    "fast_periods": (27930.0, 0.0, 0.0, "fast part: 33 % above typical"),
+    "narrow_periods": (13000.0, 0.0, 0.0, "part whose code 63 stays below 32.0 kHz"),
+    "delayed_periods": (25000.0, 3.7e-6, 0.0, "typical ramp plus 3.7 us of trigger and buffer delay in each period"),
+    "bowed_slightly_periods": (21000.0, 0.0, 0.005, "typical part bowed up by 0.5 % at mid-code: code 25 reads above 32.0 kHz and is kept"),
+    "bowed_up_periods": (21000.0, 0.0, 0.01, "typical part bowed up by 1 % at mid-code: code 25 reads above 32.0 kHz, code 24 is kept"),
+    "bowed_down_periods": (21000.0, 0.0, -0.01, "typical part bowed down by 1 % at mid-code: code 25 reads below 32.0 kHz, code 26 is kept"),
 }
 
-for name, (first_hz, delay, note) in PARTS.items():
+# the bow multiplies the frequency by 1 + bow * 4 * code * (63 - code) / 63^2, which leaves the end codes alone
+for name, (first_hz, delay, bow, note) in PARTS.items():
     lines = [f"# {note} (written by make_periods.py)", "code,period_s"]
-    lines += [f"{code},{48 / (first_hz * (48 + code)) + delay:.9e}" for code in range(64)]
+    lines += [f"{code},{48 / (first_hz * (48 + code) * (1 + bow * 4 * code * (63 - code) / 63 ** 2)) + delay:.9e}"
+              for code in range(64)]
     Path(__file__).with_name(f"{name}.csv").write_text("\n".join(lines) + "\n")
