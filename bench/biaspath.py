@@ -45,20 +45,22 @@ def current(values, name):
     return amperes
 
 
+def log_slope(table, what):
+    """d ln y/dx between the two points of {x: y}, whatever their order; every y must be positive."""
+    if len(table) != 2:
+        raise ValueError(f"{what} needs exactly two points, got {len(table)}")
+    (low, low_value), (high, high_value) = sorted(table.items())
+    if high == low:
+        raise ValueError(f"{what} points coincide")
+    for value in (low_value, high_value):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{what} value {value} is not a positive number")
+    return math.log(high_value / low_value) / (high - low)
+
+
 def from_currents(supply, temperature):
     """d ln I/dVDD in 1/V and the temperature coefficient in ppm/K, from {vdd: amperes} and {temp: amperes}."""
-    pairs = []
-    for table, what in ((supply, "supply"), (temperature, "temperature")):
-        if len(table) != 2:
-            raise ValueError(f"{what} needs exactly two points, got {len(table)}")
-        (low, low_current), (high, high_current) = sorted(table.items())
-        if high == low:
-            raise ValueError(f"{what} points coincide")
-        for amperes in (low_current, high_current):
-            if not (math.isfinite(amperes) and amperes > 0):
-                raise ValueError(f"{what} current {amperes} is not a positive number")
-        pairs.append(math.log(high_current / low_current) / (high - low))
-    return pairs[0], pairs[1] * 1e6
+    return log_slope(supply, "supply"), 1e6 * log_slope(temperature, "temperature")
 
 
 def coefficients(setup, code=25):

@@ -4,7 +4,7 @@ import re
 import sys
 
 from prodtest import spice
-from bench import thresholds, weak_inversion
+from bench import biaspath, thresholds, weak_inversion
 
 SUPPLIES = (0.50, 0.55, 0.60, 0.65)
 # the trip lags a ramp by about its square root; 40 ms per sweep keeps the lag near 1 mV at tt
@@ -13,6 +13,8 @@ GATE_STEP = 0.005
 DRAIN = 0.2
 WINDOW = (0.10, 0.25)
 TOLERANCE = 0.08
+WINDOW_VDD = 0.60
+WINDOW_TEMPERATURES = (0.0, 70.0)
 SCHMITT = spice.ROOT / "ip" / "kusnap_schmitt.spice"
 DEVICE = re.compile(r"^\s*(xm[1-6])\s+\S+\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__[np]fet_01v8_lvt)\s+(.*)$", re.I)
 SIZE = re.compile(r"\b(w|l)\s*=\s*([0-9.eE+-]+)", re.I)
@@ -47,22 +49,42 @@ def device_lines(sizes):
     return lines
 
 
-def body(sizes):
-    lines = device_lines(sizes)
-    for vdd in SUPPLIES:
-        tag = f"{round(vdd * 1000):d}"
+def supply_tag(vdd):
+    return f"{round(vdd * 1000):d}"
+
+
+def sweep_lines(supplies, prefix):
+    """A slow triangle into the trigger and buffer at each supply, written to PREFIX_sweep_TAG.txt."""
+    lines = []
+    for vdd in supplies:
+        tag = supply_tag(vdd)
         lines += [f"vsupply_{tag} vdd_{tag} 0 {vdd:g}",
                   f"vin_{tag} source_{tag} 0 pwl(0 0 {RAMP:g} {vdd:g} {2 * RAMP:g} 0)",
                   f"rin_{tag} source_{tag} in_{tag} 10k",
                   f"xst_{tag} vdd_{tag} 0 in_{tag} x_{tag} clk_{tag} kusnap_schmitt",
                   f"xbuf_{tag} vdd_{tag} 0 x_{tag} clk_{tag} kusnap_buf",
                   f"cload_{tag} clk_{tag} 0 22f"]
-    nodes = " ".join(f"v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)"
-                     for tag in (f"{round(vdd * 1000):d}" for vdd in SUPPLIES))
+    nodes = " ".join(f"v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)" for tag in map(supply_tag, supplies))
     lines += [".control", f"save {nodes}", f"tran {RAMP / 10000:g} {2 * RAMP:g}"]
-    for vdd in SUPPLIES:
-        tag = f"{round(vdd * 1000):d}"
-        lines.append(f"wrdata ekv_sweep_{tag}.txt v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)")
+    for tag in map(supply_tag, supplies):
+        lines.append(f"wrdata {prefix}_sweep_{tag}.txt v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)")
+    return lines
+
+
+def trips(folder, prefix, vdd):
+    """VHL and VLH of one supply's triangle."""
+    record = thresholds.read_table(folder / f"{prefix}_sweep_{supply_tag(vdd)}.txt", ["input", "out", "p", "n"])
+    rising, falling = thresholds.split_triangle(record)
+    return thresholds.hysteresis(rising, falling, vdd)
+
+
+def window_body(prefix):
+    return "\n".join(sweep_lines([WINDOW_VDD], prefix) + ["echo ekv_done = 1", ".endc"])
+
+
+def body(sizes):
+    lines = device_lines(sizes)
+    lines += sweep_lines(SUPPLIES, "ekv")
     lines += ["save i(vd_xm1) i(vd_xm2) i(vd_xm5) i(vd_xm6)", f"dc vgn 0 0.3 {GATE_STEP:g}",
               "let m2 = -i(vd_xm2)", "let m6 = -i(vd_xm6)", "wrdata ekv_nfet.txt m2 m6",
               f"dc vgp 0 -0.3 -{GATE_STEP:g}",
@@ -102,10 +124,8 @@ def main():
         print(f"ln_lambda = {weak_inversion.log_lambda(i0['m2'], i0['m1'], i0['m6'], i0['m5']):.4f}")
 
         for vdd in SUPPLIES:
-            tag = f"{round(vdd * 1000):d}"
-            record = thresholds.read_table(setup.folder / f"ekv_sweep_{tag}.txt", ["input", "out", "p", "n"])
-            rising, falling = thresholds.split_triangle(record)
-            high_to_low, low_to_high = thresholds.hysteresis(rising, falling, vdd)
+            tag = supply_tag(vdd)
+            high_to_low, low_to_high = trips(setup.folder, "ekv", vdd)
             vhl_pred = weak_inversion.vhl(vdd, phi, n_n, n_p, i0["m2"], i0["m1"], i0["m6"])
             vlh_pred = weak_inversion.vlh(vdd, phi, n_n, n_p, i0["m2"], i0["m1"], i0["m5"])
             print(f"vhl_pred_mv_{tag} = {vhl_pred * 1e3:.2f}")
@@ -119,7 +139,19 @@ def main():
             print(f"vn_lh_mv_{tag} = {low_to_high.n * 1e3:.2f}")
             print(f"vhl_err_mv = {abs(vhl_pred - high_to_low.input) * 1e3:.2f}")
             print(f"vlh_err_mv = {abs(vlh_pred - low_to_high.input) * 1e3:.2f}")
-    except (spice.SimulationError, thresholds.MeasurementError, weak_inversion.FitError, OSError) as error:
+
+        # the window's temperature coefficient beside that of phi, at 0.60 V
+        window, kelvin = {}, {}
+        for temp in WINDOW_TEMPERATURES:
+            prefix = f"window_t{temp:g}"
+            spice.run(setup, prefix, window_body(prefix), required=("ekv_done",), temp=temp, parents=())
+            high_to_low, low_to_high = trips(setup.folder, prefix, WINDOW_VDD)
+            window[temp] = high_to_low.input - low_to_high.input
+            kelvin[temp] = temp + 273.15
+            print(f"window_mv_t{temp:g} = {window[temp] * 1e3:.2f}")
+        print(f"tc_window_ppm = {1e6 * biaspath.log_slope(window, 'window'):.0f}")
+        print(f"tc_phi_ppm = {1e6 * biaspath.log_slope(kelvin, 'phi'):.0f}")
+    except (spice.SimulationError, ValueError, OSError) as error:
         print(f"ekv: {error}", file=sys.stderr)
         return 1
     return 0
