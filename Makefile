@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps run test signoff dac
+.PHONY: deps run test signoff dac crossings
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -20,3 +20,13 @@ signoff: deps
 
 dac:
 	$(PYTHON) ip/kusnap_dac.py
+
+# each block's shortest bench at the crossings of the ranges, once, outside CI
+CROSSING_CORNERS := slow,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSSING_BENCHES := ref_start dac_steps droop trips bracket
+
+crossings: deps
+	signoff sim crossings/kusnap_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+		-j $(JOBS) --out build/crossings > crossings/last_run.txt
+	cat crossings/last_run.txt
+	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings_table.rst
