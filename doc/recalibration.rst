@@ -44,5 +44,7 @@ Failures
      - restore the last good code and raise ``failed``
    * - neighbours that do not bracket 32.0 kHz
      - restore the last good code and raise ``failed``
+   * - step between the two codes read near 32.0 kHz outside half to twice the period equation's step
+     - restore the last good code and raise ``failed``
 
 A probe code is never left on the latches.
