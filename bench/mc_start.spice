@@ -18,15 +18,28 @@ cl clk 0 20f
 alterparam rtemp = $temp
 reset
 save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
-* a sample of an earlier circuit took 490 us to its second rising edge at this corner, so the window holds 900 us
-tran 50n 900u 0 50n
+tran 50n 300u 0 50n
 let last = length(v(vdd)) - 1
 let supply = v(vdd)[last]
 let half = 0.5 * supply
 
-* rising clock edges in the window
+* first full period, from the start of the ramp
+let up = 0.9 * supply
+meas tran ready when v(vdd)=$&up rise=1
+meas tran done when v(clk)=$&half rise=2 td=$&ready
+let t_first_us = 1e6 * done
+print t_first_us
+
+* clock edges before the first ramp of ct
+meas tran ramp when v(xdut.vc)=0.05 rise=1
 let high = v(clk) gt half
-let rising = high[1,last] - high[0,last - 1]
+let change = abs(high[1,last] - high[0,last - 1])
+let early = change * (time[1,last] lt ramp)
+let early_edges = length(early) * mean(early)
+print early_edges
+
+* rising clock edges once the supply is up
+let rising = (high[1,last] - high[0,last - 1]) * (time[1,last] gt ready)
 let edges = length(rising) * mean(rising gt 0.5)
 let full_periods = edges - 1
 print full_periods
@@ -40,7 +53,7 @@ let vdd_vhl_mv = 1e3 * (supply - vhl)
 print hyst_mv vlh_mv vdd_vhl_mv
 
 * swing over whole periods; an edge that overshoots a rail counts as reaching it
-meas tran first when v(clk)=$&half rise=1
+meas tran first when v(clk)=$&half rise=1 td=$&ready
 meas tran final when v(clk)=$&half rise=last
 meas tran low min v(clk) from=$&first to=$&final
 meas tran top max v(clk) from=$&first to=$&final

@@ -1,21 +1,24 @@
-* kusnap startup: first full clock period after a 10 us supply ramp, codes 0 and 63
+* kusnap startup: first full clock period after a 10 us supply ramp and after a long enable low, codes 0 and 63
 .include ../ip/kusnap_iref.spice
 .include ../ip/kusnap.spice
 .param rtemp=27
 
-* supply, en and the code 63 pins all follow the ramp
+* supply, and the code 63 pins following the ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
 vhigh highsrc 0 pwl(0 0 10u {vdd})
 
+* en follows the ramp, falls at 350 us and rises again 1 ms later with 100 ns edges
+ven ensrc 0 pwl(0 0 10u {vdd} 350u {vdd} 350.1u 0 1.35m 0 1.3501m {vdd})
+
 * code 0
-ren0 highsrc en0 10k
+ren0 ensrc en0 10k
 rlow0 0 low0 10k
 xdut0 vdd 0 en0 low0 low0 low0 low0 low0 low0 clk0 kusnap
 xff0 clk0 0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
 cl0 clk0 0 20f
 
 * code 63
-ren63 highsrc en63 10k
+ren63 ensrc en63 10k
 rhigh0 highsrc trim63_0 10k
 rhigh1 highsrc trim63_1 10k
 rhigh2 highsrc trim63_2 10k
@@ -32,8 +35,8 @@ cl63 clk63 0 20f
 .control
 alterparam rtemp = $temp
 reset
-save v(vdd) v(clk0) v(clk63)
-tran 50n 350u 0 50n
+save v(vdd) v(en0) v(en63) v(clk0) v(clk63)
+tran 50n 1.67m 0 50n
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
 * time from the start of the ramp, rising edge to rising edge after 90 % of vdd
@@ -43,5 +46,15 @@ let t_first_us = 1e6 * end0
 print t_first_us
 let t_first_us = 1e6 * end63
 print t_first_us
+
+* restart: time from the en edge at the pin
+meas tran on0 when v(en0)=$&half rise=1 td=1m
+meas tran on63 when v(en63)=$&half rise=1 td=1m
+meas tran again0 when v(clk0)=$&half rise=2 td=$&on0
+meas tran again63 when v(clk63)=$&half rise=2 td=$&on63
+let t_restart_us = 1e6 * (again0 - on0)
+print t_restart_us
+let t_restart_us = 1e6 * (again63 - on63)
+print t_restart_us
 .endc
 .end

@@ -1,13 +1,14 @@
 * kusnap sleep timer top
 .subckt kusnap vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 clk
-xiref vdd vss en enb iref_out kusnap_iref
+xiref vdd vss en enb iref_out hold kusnap_iref
 xdac vdd vss iref_out trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn kusnap_dac
-xramp vdd vss vbp vbn clk enb vc kusnap_ramp
+xramp vdd vss vbp vbn clk hold vc kusnap_ramp
 xst vdd vss vc x clk kusnap_schmitt
-xbuf vdd vss x clk kusnap_buf
+xbuf vdd vss x clk hold kusnap_buf
 
 * wire loads
-cw_enb enb vss 4f
+cw_enb enb vss 2f
+cw_hold hold vss 4f
 cw_iref_out iref_out vss 5f
 cw_vbp vbp vss 4f
 cw_vbn vbn vss 4f
