@@ -15,9 +15,9 @@ ven ens 0 {vdd}
 ren ens en 10k
 rclk 0 clk 10k
 {trims}
-xiref vdd 0 en enb iout kusnap_iref
+xiref vdd 0 en enb iout hold kusnap_iref
 xdac vdd 0 iout trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn kusnap_dac
-xramp vdd 0 vbp vbn clk enb vc kusnap_ramp
+xramp vdd 0 vbp vbn clk hold vc kusnap_ramp
 vdd vdd 0 {vdd}
 vc vc 0 0.3
 .control

@@ -10,32 +10,32 @@ rclk 0 clk 10k
 
 ren0 ens en0 10k
 rlow0 0 low0 10k
-xiref0 vdd 0 en0 enb0 iout0 kusnap_iref
+xiref0 vdd 0 en0 enb0 iout0 hold0 kusnap_iref
 xdac0 vdd 0 iout0 low0 low0 low0 low0 low0 low0 vbp0 vbn0 kusnap_dac
-xramp0 vdd 0 vbp0 vbn0 clk enb0 vc0 kusnap_ramp
+xramp0 vdd 0 vbp0 vbn0 clk hold0 vc0 kusnap_ramp
 vc0 vc0 0 {vdd/2}
 
 ren31 ens en31 10k
 rhigh31 high on31 10k
 rlow31 0 off31 10k
-xiref31 vdd 0 en31 enb31 iout31 kusnap_iref
+xiref31 vdd 0 en31 enb31 iout31 hold31 kusnap_iref
 xdac31 vdd 0 iout31 on31 on31 on31 on31 on31 off31 vbp31 vbn31 kusnap_dac
-xramp31 vdd 0 vbp31 vbn31 clk enb31 vc31 kusnap_ramp
+xramp31 vdd 0 vbp31 vbn31 clk hold31 vc31 kusnap_ramp
 vc31 vc31 0 {vdd/2}
 
 ren32 ens en32 10k
 rhigh32 high on32 10k
 rlow32 0 off32 10k
-xiref32 vdd 0 en32 enb32 iout32 kusnap_iref
+xiref32 vdd 0 en32 enb32 iout32 hold32 kusnap_iref
 xdac32 vdd 0 iout32 off32 off32 off32 off32 off32 on32 vbp32 vbn32 kusnap_dac
-xramp32 vdd 0 vbp32 vbn32 clk enb32 vc32 kusnap_ramp
+xramp32 vdd 0 vbp32 vbn32 clk hold32 vc32 kusnap_ramp
 vc32 vc32 0 {vdd/2}
 
 ren63 ens en63 10k
 rhigh63 high on63 10k
-xiref63 vdd 0 en63 enb63 iout63 kusnap_iref
+xiref63 vdd 0 en63 enb63 iout63 hold63 kusnap_iref
 xdac63 vdd 0 iout63 on63 on63 on63 on63 on63 on63 vbp63 vbn63 kusnap_dac
-xramp63 vdd 0 vbp63 vbn63 clk enb63 vc63 kusnap_ramp
+xramp63 vdd 0 vbp63 vbn63 clk hold63 vc63 kusnap_ramp
 vc63 vc63 0 {vdd/2}
 
 .control
