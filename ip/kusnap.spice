@@ -4,7 +4,7 @@ xiref vdd vss en enb iref_out kusnap_iref
 xdac vdd vss iref_out trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn kusnap_dac
 xramp vdd vss vbp vbn clk enb vc kusnap_ramp
 xst vdd vss vc x clk kusnap_schmitt
-xbuf vdd vss x clk kusnap_buf
+xbuf vdd vss x clk enb kusnap_buf
 
 * wire loads
 cw_enb enb vss 4f
