@@ -62,7 +62,7 @@ def sweep_lines(supplies, prefix):
                   f"vin_{tag} source_{tag} 0 pwl(0 0 {RAMP:g} {vdd:g} {2 * RAMP:g} 0)",
                   f"rin_{tag} source_{tag} in_{tag} 10k",
                   f"xst_{tag} vdd_{tag} 0 in_{tag} x_{tag} clk_{tag} kusnap_schmitt",
-                  f"xbuf_{tag} vdd_{tag} 0 x_{tag} clk_{tag} kusnap_buf",
+                  f"xbuf_{tag} vdd_{tag} 0 x_{tag} clk_{tag} 0 kusnap_buf",
                   f"cload_{tag} clk_{tag} 0 22f"]
     nodes = " ".join(f"v(source_{tag}) v(x_{tag}) v(xst_{tag}.p) v(xst_{tag}.n)" for tag in map(supply_tag, supplies))
     lines += [".control", f"save {nodes}", f"tran {RAMP / 10000:g} {2 * RAMP:g}"]

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vin source 0 pwl(0 0 40m {vdd} 80m 0)
 rin source in 10k
 xst vdd 0 in x clk kusnap_schmitt
-xbuf vdd 0 x clk kusnap_buf
+xbuf vdd 0 x clk 0 kusnap_buf
 xff clk 0 0 0 vdd vdd q sky130_fd_sc_hd__dfxtp_1
 cl clk 0 20f
 
