@@ -9,10 +9,11 @@ rhold holdsrc hold 10k
 ren vdd en 10k
 rlow 0 low 10k
 
-* the timer's blocks as in the top, at code 0, with hold from the bench in place of the reference's own
+* the timer's blocks as in the top, at code 0, with hold from the bench in place of the reference's own on the
+* ramp reset and the buffer
 xiref vdd 0 en enb iref_out ready kusnap_iref
 xdac vdd 0 iref_out low low low low low low vbp vbn kusnap_dac
-xramp vdd 0 vbp vbn clk enb vc kusnap_ramp
+xramp vdd 0 vbp vbn clk hold vc kusnap_ramp
 xst vdd 0 vc x clk kusnap_schmitt
 xbuf vdd 0 x clk hold kusnap_buf
 cw_enb enb 0 4f
