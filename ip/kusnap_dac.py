@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Types out ip/kusnap_dac.spice: the trim DAC with one line for each of its 111 units."""
+"""Types out ip/kusnap_dac.spice: the trim DAC with one line for each of its units."""
 
 from pathlib import Path
 
 UNIT = dict(w=2, l=10)
-INPUT = dict(w=85, l=0.25)
+INPUT = dict(w=170, l=0.25)
 SWITCH = dict(w=1, l=0.5)
-BIAS = dict(w=16, l=2)
-GROUPS = [("base", 48, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
+CHARGE_BIAS = dict(w=36, l=4.5)
+DISCHARGE_MIRROR = dict(w=18, l=4.5)
+DISCHARGE_BIAS = dict(w=16, l=4)
+GROUPS = [("base", 44, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
 
 
 def device(name, drain, gate, source, model, size, note=""):
@@ -23,7 +25,7 @@ def netlist():
              ".subckt kusnap_dac vdd vss in trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn", "",
              "* input diode",
              device("xin", "in", "in", "vss", "nfet_01v8_lvt", INPUT,
-                    "l=0.25 against the units' l=10: the short diode's higher threshold falls with temperature and tracks the resistor over process, so the charging current moves about -2800 ppm/K like the window, and its ss to ff ratio is 0.79 in place of 0.59; its length must be drawn exactly"),
+                    "l=0.25 against the units' l=10: the short diode's higher threshold falls with temperature and tracks the resistor over process, so the charging current moves about -2800 ppm/K like the window, and its ss to ff ratio is 0.79 in place of 0.59; its length must be drawn exactly; w=170 against the reference's 43 nA output halves its share of the frequency spread"),
              "", "* units, switched in their drains"]
     for group, count, gate in GROUPS:
         for index in range(count):
@@ -34,9 +36,9 @@ def netlist():
         note = "always on, so the base sees the same drain path as the bits" if group == "base" else ""
         lines.append(device(f"xs_{group}", "vbp", gate, f"d_{group}", "nfet_01v8_lvt", SWITCH, note))
     lines += ["", "* charge and discharge bias",
-              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", BIAS, "twin of the ramp source; w/l 8 holds vbp near 0.33 v at tt and 0.26 v at ss, so the units keep their vds"),
-              device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", BIAS),
-              device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", BIAS, "twin of the ramp sink; w/l 8 holds vbn near 0.26 v, below vlh"),
+              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", CHARGE_BIAS, "twin of the ramp source; w/l 8 holds vbp near 0.32 v at tt, so the units keep their vds"),
+              device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", DISCHARGE_MIRROR, "half of xpc, so the discharge bias branch carries half the dac current and puts less gate on vbp"),
+              device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", DISCHARGE_BIAS, "half the w/l of the ramp sink, which then carries the whole dac current; vbn near 0.26 v, below vlh"),
               "", "* wire loads", "cw_in in vss 20f"]
     lines += [f"cw_d_{group} d_{group} vss {2 + count // 8}f" for group, count, _ in GROUPS]
     lines += ["cw_vbp vbp vss 5f", "cw_vbn vbn vss 3f", ".ends kusnap_dac", ""]

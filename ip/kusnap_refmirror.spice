@@ -17,5 +17,5 @@ xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.5
 xp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * output device
-xp3 iout vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ the mirror's length, so no threshold offset moves its ratio across process corners; w/l 12 gives about 1.5 times the branch current
+xp3 iout vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ the mirror's length, so no threshold offset moves its ratio across process corners; w/l 24 gives about 3 times the branch current, which feeds the wider dac input diode
 .ends kusnap_refmirror
