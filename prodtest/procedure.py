@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 FIRST_CODE = 0
 LAST_CODE = 63
 RATIO_RANGE = (2.0, 2.5)
-BASE_UNITS = 48
+BASE_UNITS = 44
 
 
 class TrimError(Exception):
