@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from prodtest.procedure import TrimError, trim
+from prodtest.procedure import BASE_UNITS, TrimError, trim
 
 CASES = Path(__file__).with_name("cases")
 
@@ -27,12 +27,12 @@ class Reader:
         return self.changed.get(code, self.table[code])
 
 
-def test_typical_part_trims_to_code_25():
+def test_typical_part_trims_to_code_23():
     reader = Reader(periods("typical_periods"))
     result = trim(reader)
-    assert result.code == 25
-    assert result.frequency_hz == pytest.approx(21000.0 * 73 / 48, rel=1e-6)
-    assert result.error_pct == pytest.approx(-0.1953, abs=1e-3)
+    assert result.code == 23
+    assert result.frequency_hz == pytest.approx(21000.0 * 67 / 44, rel=1e-6)
+    assert result.error_pct == pytest.approx(-0.0710, abs=1e-3)
 
 
 def test_four_readings_at_most():
@@ -40,10 +40,10 @@ def test_four_readings_at_most():
     trim(reader)
     assert reader.asked[:2] == [0, 63]
     assert len(reader.asked) == 4
-    assert set(reader.asked) == {0, 63, 25, 26}
+    assert set(reader.asked) == {0, 63, 23, 24}
 
 
-@pytest.mark.parametrize("name, code", [("slow_periods", 48), ("fast_periods", 7), ("delayed_periods", 22)])
+@pytest.mark.parametrize("name, code", [("slow_periods", 44), ("fast_periods", 6), ("delayed_periods", 20)])
 def test_corner_parts_land_within_half_a_step(name, code):
     result = trim(Reader(periods(name)))
     assert result.code == code
@@ -51,20 +51,20 @@ def test_corner_parts_land_within_half_a_step(name, code):
 
 
 def test_delayed_part_is_found_in_four_readings():
-    # a straight line through the end codes would ask for code 23, whose neighbour 22 is still above
+    # a straight line through the end codes would ask for code 21, whose neighbour 20 is still above
     # the target, so that the readings would not bracket it
     table = periods("delayed_periods")
     crossing = min(code for code in table if 1 / table[code] >= 32000.0)
-    assert crossing == 22
+    assert crossing == 20
     reader = Reader(table)
     result = trim(reader)
-    assert result.code in (21, 22)
+    assert result.code in (19, 20)
     assert len(reader.asked) == 4
-    assert set(reader.asked) == {0, 63, 21, 22}
+    assert set(reader.asked) == {0, 63, 19, 20}
 
 
 def test_target_above_a_delayed_part_fails():
-    table = {code: 1 / (21000.0 * (48 + code) / 48) + 40e-6 for code in range(64)}
+    table = {code: 1 / (21000.0 * (BASE_UNITS + code) / BASE_UNITS) + 40e-6 for code in range(64)}
     with pytest.raises(TrimError):
         trim(Reader(table), target_hz=1 / (20e-6))
 
@@ -95,7 +95,7 @@ def test_halved_or_doubled_end_reading_fails(code, factor):
 def test_halved_or_doubled_middle_reading_fails(factor):
     table = periods("typical_periods")
     with pytest.raises(TrimError):
-        trim(Reader(table, {25: table[25] * factor}))
+        trim(Reader(table, {23: table[23] * factor}))
 
 
 def test_target_outside_range_fails():
@@ -104,7 +104,7 @@ def test_target_outside_range_fails():
 
 
 @pytest.mark.parametrize("reading", [None, "", "abc", "3.1e-5x", 0, 0.0, -3.1e-5, math.inf, -math.inf, math.nan, True])
-@pytest.mark.parametrize("code", [0, 63, 25])
+@pytest.mark.parametrize("code", [0, 63, 23])
 def test_garbled_reading_fails(code, reading):
     table = periods("typical_periods")
     with pytest.raises(TrimError, match=f"code {code}"):
@@ -113,22 +113,22 @@ def test_garbled_reading_fails(code, reading):
 
 def test_numeric_text_reading_is_read():
     table = periods("typical_periods")
-    result = trim(Reader(table, {25: f"{table[25]:.9e}"}))
-    assert result.code == 25
+    result = trim(Reader(table, {23: f"{table[23]:.9e}"}))
+    assert result.code == 23
 
 
 def test_other_target():
     result = trim(Reader(periods("typical_periods")), target_hz=42000.0)
-    assert result.code == 48
+    assert result.code == 44
     assert abs(result.error_pct) < 1.04
 
 
 # (part, interpolated code, its neighbour, kept code) with the true readings
 NEAR_TARGET = [
-    ("typical_periods", 25, 26, 25),
-    ("bowed_slightly_periods", 25, 24, 25),
-    ("bowed_up_periods", 25, 24, 24),
-    ("bowed_down_periods", 25, 26, 26),
+    ("typical_periods", 23, 24, 23),
+    ("bowed_slightly_periods", 23, 22, 23),
+    ("bowed_up_periods", 23, 22, 22),
+    ("bowed_down_periods", 23, 24, 24),
 ]
 
 
@@ -148,8 +148,8 @@ def test_halved_or_doubled_neighbour_reading_fails(name, middle, neighbour, kept
 
 
 @pytest.mark.parametrize("name, middle, neighbour, factor", [
-    ("typical_periods", 25, 26, 0.5), ("bowed_slightly_periods", 25, 24, 2.0),
-    ("bowed_up_periods", 25, 24, 2.0), ("bowed_down_periods", 25, 26, 0.5)])
+    ("typical_periods", 23, 24, 0.5), ("bowed_slightly_periods", 23, 22, 2.0),
+    ("bowed_up_periods", 23, 22, 2.0), ("bowed_down_periods", 23, 24, 0.5)])
 def test_garbled_neighbour_that_still_brackets_fails_on_the_step(name, middle, neighbour, factor):
     # the neighbour's garbled reading lies on the same side of 32.0 kHz as its true one
     table = periods(name)
@@ -160,8 +160,8 @@ def test_garbled_neighbour_that_still_brackets_fails_on_the_step(name, middle, n
 
 @pytest.mark.parametrize("factor", [0.55, 1.9])
 def test_step_off_by_less_than_two_is_accepted(factor):
-    # codes 25 and 26 read 31937.5 and 32375 Hz; their step is scaled about code 25's reading
+    # codes 23 and 24 read 31977.3 and 32454.5 Hz; their step is scaled about code 23's reading
     table = periods("typical_periods")
-    step_hz = (1 / table[26] - 1 / table[25]) * factor
-    result = trim(Reader(table, {26: 1 / (1 / table[25] + step_hz)}))
-    assert result.code == 25
+    step_hz = (1 / table[24] - 1 / table[23]) * factor
+    result = trim(Reader(table, {24: 1 / (1 / table[23] + step_hz)}))
+    assert result.code == 23
