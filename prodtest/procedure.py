@@ -46,10 +46,10 @@ def frequency(code, period):
 
 
 def period_equation(period_first, period_last):
-    """a and b of the period equation T = a / (48 + code) + b through the readings at the two end codes.
+    """a and b of the period equation T = a / (BASE_UNITS + code) + b through the readings at the two end codes.
 
-    The charging current is proportional to 48 + code, so the ramp time goes as 1 / (48 + code), and the
-    trigger and buffer delays add a constant b.
+    The charging current is proportional to BASE_UNITS + code, so the ramp time goes as
+    1 / (BASE_UNITS + code), and the trigger and buffer delays add a constant b.
     """
     a = (period_first - period_last) / (1.0 / (BASE_UNITS + FIRST_CODE) - 1.0 / (BASE_UNITS + LAST_CODE))
     return a, period_first - a / (BASE_UNITS + FIRST_CODE)
