@@ -18,7 +18,8 @@ cl clk 0 20f
 alterparam rtemp = $temp
 reset
 save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
-tran 50n 300u 0 50n
+* the first full period ends by about 240 us in every sample, so 450 us holds at least two more
+tran 50n 450u 0 50n
 let last = length(v(vdd)) - 1
 let supply = v(vdd)[last]
 let half = 0.5 * supply

@@ -6,8 +6,8 @@ from pathlib import Path
 UNIT = dict(w=2, l=10)
 INPUT = dict(w=170, l=0.25)
 SWITCH = dict(w=1, l=0.5)
-CHARGE_BIAS = dict(w=36, l=4.5)
-DISCHARGE_MIRROR = dict(w=18, l=4.5)
+CHARGE_BIAS = dict(w=64, l=8)
+DISCHARGE_MIRROR = dict(w=32, l=8)
 DISCHARGE_BIAS = dict(w=16, l=4)
 GROUPS = [("base", 44, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
 
@@ -36,7 +36,7 @@ def netlist():
         note = "always on, so the base sees the same drain path as the bits" if group == "base" else ""
         lines.append(device(f"xs_{group}", "vbp", gate, f"d_{group}", "nfet_01v8_lvt", SWITCH, note))
     lines += ["", "* charge and discharge bias",
-              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", CHARGE_BIAS, "twin of the ramp source; w/l 8 holds vbp near 0.32 v at tt, so the units keep their vds"),
+              device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", CHARGE_BIAS, "twin of the ramp source, l=8 for its output resistance and matching; w/l 8 holds vbp near 0.32 v at tt, so the units keep their vds"),
               device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", DISCHARGE_MIRROR, "half of xpc, so the discharge bias branch carries half the dac current and puts less gate on vbp"),
               device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", DISCHARGE_BIAS, "half the w/l of the ramp sink, which then carries the whole dac current; vbn near 0.26 v, below vlh"),
               "", "* wire loads", "cw_in in vss 20f"]

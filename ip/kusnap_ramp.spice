@@ -2,10 +2,10 @@
 .subckt kusnap_ramp vdd vss vbp vbn clk enb vc
 
 * charge path
-* twin of the charge-bias diode xpc. l=4.5 holds the current within 5 % from vlh to vhl at tt, where
-* vdd - vhl is about 110 mv. l=8 would hold it at fast too, but its gate on vbp delays the first
-* period at slow past 300 us.
-xsource source vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* twin of the charge-bias diode xpc. l=8 holds the current within 5 % from vlh to vhl at every corner,
+* down to 90 mv of vdd - vhl at fast; l=4.5 lost 7.7 % there. Its 512 um2 of gate on vbp is slewed by the
+* dac current alone and sets the first period at slow, code 0.
+xsource source vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * l=1.5 holds its off leakage near 1 nA at ff and 70 c (a 0.35 um lvt pfet leaks 80 nA), and it still passes 84 nA at ss and 0 c
 xcharge vc clk source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -20,6 +20,30 @@ corners, so the vbp − vbn sense replaced it.
 up, and the sense node coupled to −0.15 V. The hold-off is now an lvt device of w=0.42 l=2, and the sense
 node is preset high while EN is low (``xstr``).
 
+**The start-up leg slewed the lines too slowly under mismatch.** Its injector was gated by the sense
+node, which rose only to about vbp (0.37 to 0.45 V), so its current was weak and undefined, and at slow
+three mismatch samples ended their first period at 314 to 407 µs (mc_start, 50 samples). The injector is
+now gated by the full-rail hold and sinks a fixed current (88 nA at ss, 0.57 V, 0 °C, device alone), and a
+copy of the DAC input diode latches the leg off once the DAC conducts. Gating it by hold alone cut the
+first period at slow, code 0 from 140 to 92 µs (startup, schematic, before the bias changes below).
+
+**The first trip comparator leaked at ff and 70 °C.** Its preset and latch were l=1 lvt pfets, which leak
+0.4 to 0.8 nA each there, and the diode copy was only w=2, so st stuck at 0.30 V with the injector half on
+and 0.75 to 0.85 µA flowed at fast (ref_start, schematic). The copy is now w=20, the zero-state sense is
+two l=20 pfets in series and the preset is l=8. A single pfet_01v8_lvt of l=40 has no model bin in the kit.
+
+**The latch took its power-up state from stray capacitance.** At ss and 0 °C the leg's devices carry
+picoamperes while VDD ramps, so stb sat at VDD/2 and hold low. MIM capacitors now tie st and hold to vdd
+and stb to vss, and hold follows the ramp at about 0.9 VDD. With the hold driver's pfet at l=2 and no
+capacitor, hold fell to 0.81 VDD and 6 of 50 samples pulsed CLK during the ramp (mc_start, hand change).
+
+**The DAC input overshoots when the leg lets go.** With an injector of w=0.42 l=1 the DAC input line
+overshot about sevenfold at tt and the first full period at code 63 was 8.3 µs against 21 µs settled. The
+l=4 injector and a trip at 1/36 of the mirror current reduce the overshoot to 65 mV at tt and 77 mV at
+fast, so the first full period after start-up is still 18 % short at tt, code 63, and 12 % at fast (hand
+deck with signoff's settings, not kept). No row judges it; the settled period is reached within a few
+periods.
+
 ## Testbenches
 
 **The power-up window of ref_start ran into the EN edge at 200 µs.** The window now ends at 199 µs.
@@ -58,6 +82,29 @@ and M2 and M6 are drawn as fingers with shared drains, which halves the drain ju
 The overshoot at ss fell to 36 mV (trigger and buffer alone) and f(63)/f(0) at slow rose to 2.06 (bracket, schematic). The window
 narrowed to 0.22 V at tt, and ln Λ became −1.7, so the window now shrinks with temperature.
 
+**The buffer leaked 305 nA with EN low at ff, 0.63 V and 70 °C.** Its stages used minimum-length lvt
+devices, and a 0.35 µm lvt pfet leaks about 115 nA/µm there. Two in series cut that only 3.6 times. The
+pull-ups of the first and last stages now sit under long lvt headers (w=4 l=2) gated by hold, which are
+off while the timer is disabled, and the last stage is a NOR of b2 and hold. The disabled supply current
+at fast fell from 316 nA to 12 nA with the old bias path (power, schematic). The cost: 16 µm² of header
+gate on hold, CLK rise at slow from 73 to 172 ns (fall from 223 to 43 ns, because the nfets moved from
+l=0.15 to 0.3 and 0.35), and trips within 2 ns of their old timing at every corner.
+
+**Long pfets in the later buffer stages slowed the trips.** With l=1 pfets in place of the headers, f(63)
+fell 1.2 % at tt and 3.1 % at slow (bracket, schematic), because the first two stages switch on slowly
+slewing inputs and their load sets the trip. Long devices now sit only where the gate is hold.
+
+**A first stage gated through an inverted hold made VLH later at every corner.** It added junction on b1
+and a series nfet in the second stage. A small header of w=1 l=1 on the first stage lowered its threshold
+by 12 mV at fast and moved VHL by 1.7 mV. The header of w=4 l=2 moves the threshold 8 mV and VHL 1 mV
+(trigger and buffer on a slow triangle, hand deck with signoff's settings, not kept).
+
+**CLK pulsed during the supply ramp in 22 of 50 samples at slow.** With the trigger's state undefined at
+low supply, the buffer could hold CLK high while VDD ramped (mc_start, 50 samples, before hold). CLK is now
+held low by an nfet gated by hold from the start of the ramp. CLK still follows the ramp by coupling, up
+to 15 % of the instantaneous supply at slow and 36 % at fast below 0.16 V (clk_hold), which no counter
+flop takes as an edge.
+
 ## Production procedure
 
 **A straight line through the end codes missed the crossing by two codes.** With the trigger and buffer
@@ -81,12 +128,39 @@ its threshold offset moved with the process corner: the charging current at code
 +32 % (reference, DAC and ramp alone), so f(0) at ff came under 32.0 kHz. The supply coefficient fell from 1.22 to 0.92 /V (trim), which the
 drift row still has to recover.
 
+**The charging current fell 6.8 % from VLH to VHL at tt and 14.6 % at ff, 0.57 V, 70 °C.** The charge
+source (w=16 l=2) left saturation in the last 100 mV below VDD. The source and its bias twin are now w=64
+l=8, which holds the change at 4.8 % at fast (ramp_current, schematic). At l=4.5 the change was 7.7 % at
+fast, and at l=8 with the first start-up leg the first period at slow, code 0 took 329 µs, because the
+gate on the DAC output line is slewed only by the DAC current. A charge switch on the supply side of the
+source was tried and cost 30 % of the charging current at slow, code 63, because its drop comes off the
+source's gate drive.
+
+**The frequency spread under mismatch was twice the plan's 4 %.** The w=16 l=2 bias mirrors, the DAC
+input diode (w=85 l=0.25) and the reference output set most of it (sensitivity of each device's threshold,
+hand decks with signoff's settings, not kept). The bias mirrors are now l=8 with four times the area, the
+DAC input diode is w=170 at the same length and the reference output w=96 to feed it, and the base fell
+from 48 to 44 units to widen the trim range. A larger reference mirror (w=48 l=6) stalled the reference
+at slow at 12.5 nA and the clock never started, so the mirror was kept.
+
+**ramp_current read a false 9 % change at code 63.** After the code change the bias lines took about
+60 µs to settle on the larger gates, and the deck averaged only 30 µs after it. The code 63 segment now
+waits 90 µs.
+
 ## Testbenches
 
 **One mismatch sample had not completed two periods within 400 µs.** At ss, 0.57 V and 0 °C the
 first rising clock edge of sample 41 came at 346 µs and the second at 487 µs, so mc_start read one full
-period although the timer had started. The power-up window of mc_start is now 900 µs, in which the
-present circuit gives 7 to 13 full periods over the 50 samples (signoff run); the time to the first period is judged by startup.
+period although the timer had started. The window was widened to 900 µs at the time. Once the start-up
+leg was rebuilt, it went back to 450 µs, and mc_start now prints each sample's first full period, which a
+row of its own holds at 300 µs.
+
+**mc_start counted a false clock edge as a period.** In 21 of the 50 samples at slow a CLK pulse during
+the supply ramp was counted, which inflated full_periods. Edges now count only once the supply is within
+90 % of its final value, and the edges before the first ramp of Ct are printed and held at zero.
+
+**The power window at 100 µs gave no value at slow.** The first period there ends near 216 µs, so the
+three periods are now read after 250 µs.
 
 **The charging current rose 7100 ppm/K while the window shrank with temperature.** With the kit's TC
 applied to the resistor, the reference current rises by its PTAT share and by the resistor's fall, and
