@@ -18,7 +18,7 @@ cl clk 0 20f
 alterparam rtemp = $temp
 reset
 save v(vdd) v(clk) v(xdut.x) v(xdut.vc)
-* the first full period ends by about 240 us in every sample, so 450 us holds at least two more
+* the first full period ends by about 240 us in every sample at slow, so 450 us holds at least two
 tran 50n 450u 0 50n
 let last = length(v(vdd)) - 1
 let supply = v(vdd)[last]
