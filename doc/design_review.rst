@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work began, and again later by reading the plan and the
-specification. Each finding below is kept with its failing case, its severity, the fix or the reason
-for none, and the testbench, test or run that covers it. Findings DR1 to DR10 come from the first
-review and R2-1 to R2-3 from the second. A part that is not built yet is covered by a row of
-``signoff/pending``, which CI prints.
+specification. The first landed schematic was then read device by device and simulated at the cases of
+R3-1 to R3-8. Each finding below is kept with its failing case, its severity, the fix or the reason for
+none, and the testbench, test or run that covers it. Findings DR1 to DR10 come from the first review,
+R2-1 to R2-3 from the second and R3-1 to R3-8 from the review of the landed schematic. A part that is not
+built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +112,69 @@ review and R2-1 to R2-3 from the second. A part that is not built yet is covered
      - The engine has a busy output, and the radio reloads the wake-up counter from its crystal time
        when busy falls (``doc/recalibration.rst``).
      - not built yet: ``recal_busy`` in ``signoff/pending``.
+   * - R3-1
+     - At slow, code 0, mismatch samples 17, 20 and 41 ended their first full period at 314, 321 and
+       407 µs after the 10 µs supply ramp, because the start-up injector, gated by a sense node at
+       0.37 to 0.45 V, slewed about 2700 µm² of gate alone.
+     - serious
+     - The injector is gated by the full-rail hold and sinks a fixed current from vbp, so the mirror
+       slews vbn and the DAC input line, and a copy of the DAC input diode latches the leg off once the
+       DAC conducts. No start-up current flows while the reference runs.
+     - row ``first_period_mismatch`` (``mc_start.t_first_us``, 50 samples at slow, at most 300 µs);
+       ``first_period``; ``reference_start``.
+   * - R3-2
+     - With EN low for 1 ms and then raised, the first full period ended at 323 µs (slow, code 0) and
+       at 603 µs for sample 41; ``ref_start`` held EN low for only 30 µs.
+     - serious
+     - The same start-up leg fires on EN, because EN low presets it.
+     - row ``restart_period`` (``startup.t_restart_us``, EN low for 1 ms through 10 kΩ, codes 0 and 63,
+       at most 300 µs at every corner).
+   * - R3-3
+     - At slow, in 22 of 50 samples CLK crossed VDD/2 during the 10 µs supply ramp, which the wake-up
+       counter takes as an edge.
+     - serious
+     - The reference has a hold output, high from power-up and while EN is low until the reference
+       conducts. Hold resets Ct and pulls CLK low through the buffer's last stage.
+     - row ``early_edges`` (``mc_start.early_edges``, 50 samples at slow, zero); rows ``clock_held`` and
+       ``clock_release`` (``clk_hold`` at every corner); mc_start counts periods only after the supply
+       is within 90 %.
+   * - R3-4
+     - With vc held at the running trips, the charging current fell 6.8 % from VLH to VHL at tt and
+       14.6 % at ff, 0.57 V, 70 °C, against the plan's 5 %.
+     - moderate
+     - The charge source and its bias twin are w=64 l=8. The cost is a slower first period at slow,
+       because the larger gate on the DAC output line is slewed by the DAC current.
+     - rows ``charge_droop`` and ``discharge_droop`` (``ramp_current``, codes 0 and 63, at most 5 % at
+       every corner); the crossings (``doc/crossings.rst``).
+   * - R3-5
+     - A neighbour reading garbled by a factor of two still bracketed 32.0 kHz when the production
+       procedure kept the interpolated code, so the garbled reading passed.
+     - serious
+     - The step between the two codes read near the target must lie within half to twice the step of
+       the period equation, or the procedure fails. The recalibration engine applies the same rule.
+     - ``tests/test_procedure.py`` (the neighbour doubled and halved, with the interpolated code or the
+       neighbour kept, the neighbour above or below the target).
+   * - R3-6
+     - With EN low the timer drew 316 nA at ff, 0.63 V, 70 °C, 305 nA of it in the buffer's
+       minimum-length lvt devices; running at code 63 it drew 502 nW there.
+     - serious
+     - The buffer's pull-ups sit under long headers gated by hold, and its nfets are longer. The cost is
+       in ``doc/failures.md``.
+     - row ``disabled_current`` (``power.i_disabled_na``, at most 20 nA at every corner); ``power``
+       prints ``p_nw`` at every corner's own supply and temperature.
+   * - R3-7
+     - Under mismatch at 27 °C and 0.60 V, σ(f) was 9.4 % at code 0 and 6.5 % at code 63 (tt, 12
+       samples), and at slow f(63) fell below 32.0 kHz in 4 of 24 samples.
+     - serious
+     - The bias mirrors moved to l=8 with four times the area, the DAC input diode doubled in width, and
+       the base fell from 48 to 44 units to widen the trim range. The spread now lies between the plan's
+       4 % and 5.1 %, and is listed in ``signoff/pending`` with its figures.
+     - rows ``bracket_code0_spread`` and ``bracket_code63_spread`` (``bracket``, 24 samples at slow and
+       fast, 27 °C, 0.60 V) until the model carries the locked mismatch rows.
+   * - R3-8
+     - The hysteresis falls with temperature (about −2400 ppm/K at tt) while φ rises 3300 ppm/K,
+       although the specification sizes it to scale with thermal voltage.
+     - moderate
+     - Not fixed here. The window's temperature coefficient is printed beside φ's, and the technique is
+       listed in ``signoff/pending``. It is taken up with drift.
+     - ``ekv`` prints ``tc_window_ppm`` and ``tc_phi_ppm`` at every corner; ``signoff/pending``.
