@@ -167,8 +167,8 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
        samples), and at slow f(63) fell below 32.0 kHz in 4 of 24 samples.
      - serious
      - The bias mirrors moved to l=8 with four times the area, the DAC input diode doubled in width, and
-       the base fell from 48 to 44 units to widen the trim range. The spread now lies between the plan's
-       4 % and 5.1 %, and is listed in ``signoff/pending`` with its figures.
+       the base fell from 48 to 44 units to widen the trim range. σ(f) is now 4.3 to 5.1 % against the
+       plan's 4 %, and is listed in ``signoff/pending`` with its figures.
      - rows ``bracket_code0_spread`` and ``bracket_code63_spread`` (``bracket``, 24 samples at slow and
        fast, 27 °C, 0.60 V) until the model carries the locked mismatch rows.
    * - R3-8

@@ -43,9 +43,13 @@ the current of ff. Result: see the figures below and the results table of the RE
 
 ## Where it stands
 
-With attempt 5 in place, `signoff run signoff/kusnap.toml` (schematic) reads drift of −1.6 to +8.8 % at
-tt, −12.6 to +15.9 % at slow and −1.9 to +19.8 % at fast. The worst points are 70 °C with 0.57 V and, at
-slow, 0 °C with 0.57 V. The window shrinks with temperature faster at ss and ff than at tt, and its
-supply coefficient (about 2 /V) is twice that of the charging current (0.95 /V at tt). Matching the
-supply coefficient, and a window whose temperature coefficient does not move with the corner, are the
-candidates for the next attempt.
+With attempt 5 in place, `signoff run signoff/kusnap.toml` (schematic) read drift of −1.6 to +8.8 % at
+tt, −12.6 to +15.9 % at slow and −1.9 to +19.8 % at fast. The bias path was then resized for matching and
+headroom, outside these attempts (charge and discharge bias at l=8, DAC input diode at w=170, reference
+output at w=96, a 44-unit base), and the trigger's buffer gained hold-gated headers. The charging current
+now moves −3778 ppm/K at tt with d ln I/dVDD of 0.73 /V (trim), and the same sign-off run reads drift of
+−2.5 to +7.9 % at tt, −8.2 to +14.6 % at slow and −2.6 to +15.3 % at fast. The worst point at slow and at
+fast is 70 °C with 0.57 V. The window shrinks with temperature by −1994 ppm/K at slow and −3226 ppm/K at
+fast (ekv), and its supply coefficient (about 2 /V) is more than twice that of the charging current.
+Matching the supply coefficient, and a window whose temperature coefficient does not move with the
+corner, are the candidates for the next attempt.
