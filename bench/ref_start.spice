@@ -21,8 +21,8 @@ rt5 0 trim5 10k
 
 * reference and dac
 xiref vddref 0 en enb iout hold kusnap_iref
-* hold drives the ramp reset and the buffer
-chold hold 0 5f
+* hold's load in the timer: the buffer's two headers (16 um2 of gate), its clk pull-down and the ramp reset
+chold hold 0 140f
 xdac vdd 0 iout trim0 trim1 trim2 trim3 trim4 trim5 vbp vbn kusnap_dac
 cvbp vbp vdd 100f
 cvbn vbn 0 100f
@@ -33,7 +33,7 @@ vslowref vslowref 0 pwl(0 0 10m {vdd})
 rens vslow ens2 10k
 rslow1 vslow his2 10k
 xiref2 vslowref 0 ens2 enb2 iout2 hold2 kusnap_iref
-chold2 hold2 0 5f
+chold2 hold2 0 140f
 xdac2 vslow 0 iout2 his2 0 0 his2 his2 0 vbp2 vbn2 kusnap_dac
 cvbp2 vbp2 vslow 100f
 cvbn2 vbn2 0 100f

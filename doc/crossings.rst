@@ -24,7 +24,7 @@ they are the power-up and EN cases of ``ref_start`` or codes 0 and 63 of ``ramp_
 
 .. include:: crossings_table.rst
 
-Every block works at every crossing: the reference settles within 55 µs, the DAC's end ratio stays
+Every block works at every crossing: the reference settles within 57 µs, the DAC's end ratio stays
 between 2.18 and 2.42 with a rising carry step, the window stays at or above 150 mV, CLK rests on the
 rails and both end codes bracket 32.0 kHz.
 

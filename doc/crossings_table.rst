@@ -33,18 +33,18 @@
    * - ``reference_start``: self-biased reference: time to settle within 5 % of its current, after power-up and after enable
      - at most 300
      - us
-     - 54.1 and 45.72
-     - 17.9 and 18.34
-     - 46.66 and 37.13
-     - 25.07 and 26.09
-     - 33.32 and 33.6
-     - 22.03 and 22.55
+     - 56.45 and 45.8
+     - 18 and 18.35
+     - 50.24 and 37.23
+     - 25.78 and 26.12
+     - 33.53 and 33.62
+     - 22.13 and 22.56
    * - ``reference_start_slow_ramp``: reference and dac on a 10 ms supply ramp: current 300 us after the ramp, off that of a 10 us ramp once settled
      - at most 5
      - %
-     - 0.0008342
+     - 0.0006307
      - 8.627e-05
-     - 0.0004173
+     - 0.0002683
      - 0.001053
      - 0.001205
      - 5.733e-05

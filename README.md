@@ -92,7 +92,7 @@ process corner. Rows of the project's own (not in the specification's limits) ar
 | startup | t_first_us after a 10 µs supply ramp, code 0 and code 63 | at most 300 | 156 and 56 | 210 and 88 | 96 and 36 |
 | startup | t_restart_us after 1 ms of EN low, code 0 and code 63 (p) | at most 300 | 126 and 40 | 140 and 61 | 92 and 31 |
 | clk_hold | CLK crossings of VDD/2 while hold is high, 10 µs ramp (p) | 0 | 0 | 0 | 0 |
-| ref_start | t_settle_us after power-up and after EN | at most 300 | 28 and 28 | 54 and 46 | 16 and 17 |
+| ref_start | t_settle_us after power-up and after EN | at most 300 | 28 and 28 | 56 and 46 | 16 and 17 |
 | ref_start | slow_ramp_dev_pct, 300 µs after a 10 ms supply ramp (%) (p) | at most 5 | 0.00 | 0.00 | 0.00 |
 | power | p_nw at code 63 | at most 150 at tt | 86.5 | 58.3 | 453.7 |
 | power | i_disabled_na, EN low (p) | at most 20 | 0.29 | 0.10 | 14.75 |

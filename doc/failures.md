@@ -159,6 +159,10 @@ row of its own holds at 300 µs.
 the supply ramp was counted, which inflated full_periods. Edges now count only once the supply is within
 90 % of its final value, and the edges before the first ramp of Ct are printed and held at zero.
 
+**ref_start loaded hold with 5 fF.** In the timer hold drives the buffer's two headers, its CLK
+pull-down and the ramp reset, about 140 fF of gate. With that load the reference settles at slow in
+56 µs after power-up in place of 54 µs (ref_start, schematic).
+
 **The power window at 100 µs gave no value at slow.** The first period there ends near 216 µs, so the
 three periods are now read after 250 µs.
 
