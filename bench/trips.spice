@@ -1,4 +1,5 @@
 * kusnap trips: static trips of the trigger and the buffer's swing on a slow triangle
+.include ../ip/kusnap_buf.spice
 
 * 40 ms up and 40 ms down keeps the lag behind the ramp near 1 mV
 vdd vdd 0 {vdd}

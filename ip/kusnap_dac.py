@@ -39,9 +39,7 @@ def netlist():
               device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", CHARGE_BIAS, "twin of the ramp source, l=8 for its output resistance and matching; w/l 8 holds vbp near 0.32 v at tt, so the units keep their vds"),
               device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", DISCHARGE_MIRROR, "half of xpc, so the discharge bias branch carries half the dac current and puts less gate on vbp"),
               device("xnd", "vbn", "vbn", "vss", "nfet_01v8_lvt", DISCHARGE_BIAS, "half the w/l of the ramp sink, which then carries the whole dac current; vbn near 0.26 v, below vlh"),
-              "", "* wire loads", "cw_in in vss 20f"]
-    lines += [f"cw_d_{group} d_{group} vss {2 + count // 8}f" for group, count, _ in GROUPS]
-    lines += ["cw_vbp vbp vss 5f", "cw_vbn vbn vss 3f", ".ends kusnap_dac", ""]
+              ".ends kusnap_dac", ""]
     return "\n".join(lines)
 
 

@@ -28,7 +28,4 @@ xm3 n fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * shorts m5 while clk is low; the smallest gate keeps the load on clk low
 xm4 p fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-cw_p p vss 1f
-cw_n n vss 4f
-cw_out out vss 1f
 .ends kusnap_schmitt

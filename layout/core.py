@@ -208,11 +208,118 @@ class Mos:
 def tap_row(block, x1, y1, x2, top="met1", height=0.34):
     """A tap strip of the given height from (x1, y1) to x2 with its contacts."""
     block.box("tap", x1, y1, x2, y1 + height)
-    return block.stack(x1 + 0.06, y1 + 0.085 - 0.0 if height < 0.4 else y1 + 0.06, x2 - 0.06,
-                       y1 + height - (0.085 if height < 0.4 else 0.06), top)
+    return block.stack(x1 + 0.12, y1 + min(0.085, (height - 0.17) / 2), x2 - 0.12,
+                       y1 + height - min(0.085, (height - 0.17) / 2), top)
 
 
-BLOCKS = {}
+def wire(block, layer, points, width=0.23):
+    """Straight segments of metal through the given points."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        block.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def centre(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def draw_schmitt():
+    b = Block("kusnap_schmitt")
+
+    # nfets side by side on one baseline
+    m6 = Mos(b, 0, 0, "n", 24, 0.5, fingers=8)
+    m2 = Mos(b, m6.width + 1.2, 0, "n", 6, 0.5, fingers=4)
+    m3 = Mos(b, m2.x + m2.width + 1.6, 0, "n", 0.42, 0.15)
+    m6s = [m6.contact(i) for i in range(9)]
+    m2s = [m2.contact(i) for i in range(5)]
+    m3s = [m3.contact(i) for i in range(2)]
+    right = m3.x + m3.width + 1.2
+
+    # vss: taps below the row and above m6, joined by m6's source stripes
+    bottom = tap_row(b, -0.6, -1.0, right)
+    top = tap_row(b, -0.6, m6.w + 1.0, m6.width + 0.6)
+    for index in range(0, 9, 2):
+        b.box("met1", m6s[index][0], bottom[1], m6s[index][2], top[3])
+    b.box("met1", m3s[0][0], bottom[1], m3s[0][2], m3s[0][3])
+
+    # n: m6 drains on its own gate, m2 sources and m3 drain on one met2 bar
+    gate6 = m6.gate_bar("top", gap=0.3)
+    for index in range(1, 9, 2):
+        x = m6.stripe_x(index)
+        b.box("met1", m6s[index][0], m6s[index][1], m6s[index][2], gate6[3])
+        b.via(x, centre(gate6)[1], "mcon")
+    bar = 3.0
+    for index in range(1, 9, 2):
+        b.via(m6.stripe_x(index), bar)
+    for index in range(0, 5, 2):
+        b.via(m2.stripe_x(index), bar)
+    b.box("met1", m3s[1][0], m3s[1][1], m3s[1][2], bar + 0.2)
+    b.via(m3.stripe_x(1), bar)
+    wire(b, "met2", [(m6.stripe_x(1), bar), (m3.stripe_x(1), bar)], width=0.32)
+
+    # out: m2 drains joined above its gate
+    out_y = m2.y + m2.w + 0.3 + 0.37 + 0.5
+    for index in (1, 3):
+        b.box("met1", m2s[index][0], m2s[index][1], m2s[index][2], out_y + 0.115)
+    wire(b, "met1", [(m2.stripe_x(1), out_y), (m2.stripe_x(3), out_y)])
+
+    # in leaves its gate bar at the left end, fb at the right
+    gate2 = m2.gate_bar("top", gap=0.3, reach=(0.9, 0.0))
+    in_x = gate2[0] + 0.2
+    b.via(in_x, centre(gate2)[1], "mcon")
+    gate3 = m3.gate_bar("top", gap=0.3, reach=(0.0, 0.8))
+    fb_x = gate3[2] - 0.2
+    b.via(fb_x, centre(gate3)[1], "mcon")
+
+    # pfets in one well over m2 and m3: m1 beside m5, then m4
+    py = out_y + 2.0
+    m1 = Mos(b, m2.stripe_x(1) - SD / 2, py, "p", 3, 0.35)
+    m5 = Mos(b, m1.x + m1.width + 0.6, py, "p", 4, 0.35)
+    m4 = Mos(b, m5.x + m5.width + 0.6, py, "p", 0.42, 0.35)
+    m1s = [m1.contact(i) for i in range(2)]
+    m5s = [m5.contact(i) for i in range(2)]
+    m4s = [m4.contact(i) for i in range(2)]
+    well_right = max(m4.x + m4.width, fb_x + 0.5) + 0.6
+    ntap_y = py + m5.w + 0.8
+    ntap = tap_row(b, m1.x - 0.4, ntap_y, well_right - 0.3)
+    b.box("nwell", m1.x - 0.4 - WELL, py - 1.1, well_right - 0.3 + WELL, ntap_y + 0.34 + WELL)
+
+    # out up to m1's drain
+    b.box("met1", m1s[0][0], out_y - 0.115, m1s[0][2], m1s[0][3])
+
+    # in: m1's gate to m2's
+    gate1 = m1.gate_bar("bottom", gap=0.3, reach=(m1.gate_x(0) - in_x + 0.2, 0.0))
+    b.via(in_x, centre(gate1)[1], "mcon")
+    wire(b, "met1", [(in_x, centre(gate2)[1]), (in_x, centre(gate1)[1])])
+
+    # fb: m4's gate to m3's
+    gate4 = m4.gate_bar("bottom", gap=0.3, reach=(0.0, fb_x - (m4.gate_x(0) + m4.l) + 0.2))
+    b.via(fb_x, centre(gate4)[1], "mcon")
+    wire(b, "met1", [(fb_x, centre(gate3)[1]), (fb_x, centre(gate4)[1])])
+
+    # p: m5's diode, m1's source and m4's drain on met2
+    gate5 = m5.gate_bar("bottom", gap=0.3, reach=(0.4, 0.0))
+    b.box("met1", m5s[0][0], gate5[1], m5s[0][2], m5s[0][3])
+    b.via(m5.stripe_x(0), centre(gate5)[1], "mcon")
+    p_y = py + 1.5
+    for mos, index in ((m1, 1), (m5, 0), (m4, 1)):
+        b.via(mos.stripe_x(index), p_y)
+    b.box("met1", m4s[1][0], m4s[1][1], m4s[1][2], p_y + 0.2)
+    wire(b, "met2", [(m1.stripe_x(1), p_y), (m4.stripe_x(1), p_y)], width=0.32)
+
+    # vdd: sources up to the well tap
+    for rect in (m5s[1], m4s[0]):
+        b.box("met1", rect[0], rect[1], rect[2], ntap[3])
+
+    b.label("vdd", *centre(ntap))
+    b.label("vss", *centre(bottom))
+    b.label("in", in_x, (centre(gate1)[1] + centre(gate2)[1]) / 2)
+    b.label("out", (m2.stripe_x(1) + m2.stripe_x(3)) / 2, out_y)
+    b.label("fb", fb_x, (centre(gate3)[1] + centre(gate4)[1]) / 2)
+    return b
+
+
+BLOCKS = {"kusnap_schmitt": draw_schmitt}
 
 
 def main(argv=None):
