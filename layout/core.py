@@ -208,7 +208,7 @@ class Mos:
 def tap_row(block, x1, y1, x2, top="met1", height=0.34):
     """A tap strip of the given height from (x1, y1) to x2 with its contacts."""
     block.box("tap", x1, y1, x2, y1 + height)
-    return block.stack(x1 + 0.06, y1 + 0.085 - 0.0 if height < 0.4 else y1 + 0.06, x2 - 0.06,
+    return block.stack(x1 + 0.12, y1 + 0.085 if height < 0.4 else y1 + 0.06, x2 - 0.12,
                        y1 + height - (0.085 if height < 0.4 else 0.06), top)
 
 
