@@ -2,21 +2,28 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps run test signoff dac crossings
+.PHONY: deps layout layout-plots run test signoff dac crossings
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off command is needed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-run: deps
+layout: deps
+	$(PYTHON) layout/core.py
+
+# the pictures in doc/plots are committed
+layout-plots: deps
+	$(PYTHON) layout/core.py --plots doc/plots
+
+run: layout
 	signoff sim $(CONFIG) clock power --corner tt -j $(JOBS) --out build/signoff/run
 
 test: deps
 	$(PYTHON) -m pytest -q
 
-signoff: deps
-	signoff run $(CONFIG) -j $(JOBS)
+signoff: layout
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config -j $(JOBS) || exit 1 ;; esac; done
 
 dac:
 	$(PYTHON) ip/kusnap_dac.py
@@ -26,7 +33,7 @@ CROSSING_CORNERS := slow,ff_hot_low,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff
 CROSSING_BENCHES := ref_start dac_steps ramp_current trips bracket
 
 # a missed row leaves signoff sim with exit 1; the misses are recorded in the table and the log
-crossings: deps
+crossings: layout
 	signoff sim crossings/kusnap_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(JOBS) --out build/crossings > crossings/last_run.txt; echo "signoff sim exit $$?" >> crossings/last_run.txt
 	cat crossings/last_run.txt

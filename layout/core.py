@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws the timer's core (kusnap_dac, kusnap_refmirror, kusnap_schmitt) on SKY130 with klayout.db.
 
-Each block goes to build/layout/CELL.gds and a picture of it to doc/plots/layout_CELL.png.
+Each block goes to build/layout/CELL.gds, and with --plots a picture of it to layout_CELL.png.
 """
 
 import argparse
@@ -12,6 +12,9 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "ip"))
+
+from kusnap_dac import GROUPS, UNIT  # noqa: E402  the dac's netlist generator sets its groups and unit
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -320,10 +323,9 @@ def draw_schmitt():
     return b
 
 
-GROUPS = [("base", 44, "vdd")] + [(f"b{bit}", 1 << bit, f"trim{bit}") for bit in range(6)]
 
 # unit array, um
-UNIT_W, UNIT_L = 2.0, 10.0
+UNIT_W, UNIT_L = UNIT["w"], UNIT["l"]
 COLUMNS, ROWS = 5, 23              # unit grid, without the dummy ring
 PITCH_X, PITCH_Y = 15.0, 2.8
 UNIT_TAP_W = 0.34
@@ -772,7 +774,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("cells", nargs="*", help="blocks to draw (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"), help="folder for the GDS")
-    parser.add_argument("--plots", default=str(ROOT / "doc" / "plots"), help="folder for the pictures, '' for none")
+    parser.add_argument("--plots", default="", help="folder for a picture of each block (default: none)")
     args = parser.parse_args(argv)
     names = args.cells or list(BLOCKS)
     unknown = [name for name in names if name not in BLOCKS]

@@ -172,3 +172,28 @@ the trimmed part drifted −30 to +49 % at tt (drift). The DAC input diode is no
 its threshold sits above theirs (reverse short-channel effect), so the unit current goes as exp(δ/(n·φ)),
 which falls with temperature and rises at ss. The charging current now moves about −2800 ppm/K, and
 drift at tt reads −1.6 to +8.8 % (drift). The row still misses at slow and fast (doc/attempts/drift.md).
+
+## Drawn core
+
+These failures come from the DRC and LVS checks of `signoff run signoff/kusnap_core.toml` while the
+layout script was written.
+
+**LVS refused the drawn blocks' estimated wire loads.** The schematics of the trigger and the DAC held
+ideal capacitors for their inner wiring, which can't be drawn. They were removed, and the extraction of
+the drawn core now stands for that wiring. The DAC's input line carries 180 fF of extracted wiring
+against the 20 fF estimated, and its drain buses 30 to 40 fF each, with up to 40 fF between neighbouring
+buses. These lines are static once trimmed.
+
+**Dummy units sharing the gate column were counted as devices.** The ring's top and bottom rows first
+sat on the poly column of the units, so their gates were on `in` with source and drain on vss, and LVS
+found an extra device. Every dummy now has its own poly on vss, so all its terminals are on one net and
+LVS drops it.
+
+**Tap contacts sat 0.045 µm from the ends of their strips.** Magic's licon.7 asks for 0.12 µm of tap
+around a contact in one direction. The contact row of a tap strip now starts and stops 0.12 µm from its
+ends.
+
+**The trigger's input gate bar ran under the other pfets.** In the first placement `in` left M2's gate
+bar at the right and reached M1 along a poly bar that passed under M5 and M4, so their gate contacts
+came within 0.17 µm and would have joined `in` to `p` and `fb`. `in` now leaves at the left end. An
+n-tap drawn past the nwell in the same cut became a p-tap and joined vdd to the substrate.
