@@ -45,9 +45,11 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
        gate on the bias line.
      - serious
      - nfet DAC units, and a start-up leg that slews the reference and the DAC gate line and then lets
-       go.
+       go. The drawn core puts 2182.5 µm² of gate on the DAC input line (units 2140, input diode 42.5)
+       and 180 fF of extracted wiring, and the start-up rows are met on it.
      - ``startup`` at codes 0 and 63; ``ref_start`` with the whole DAC load, after a 10 µs ramp, after
-       EN and after a 10 ms ramp (row ``reference_start_slow_ramp`` of ``signoff/kusnap.toml``).
+       EN and after a 10 ms ramp (row ``reference_start_slow_ramp`` of ``signoff/kusnap.toml``), all on
+       the extracted core.
    * - DR5
      - A halved f(0) reading passes the slope and range checks and the procedure keeps a code 12 % off.
      - serious

@@ -32,15 +32,15 @@ The top subcircuit is `kusnap` in `ip/kusnap.spice`.
 
 ## Blocks
 
-| File | Contents |
-|---|---|
-| `ip/kusnap.spice` | top: the five blocks and estimated wire loads on the nets between them |
-| `ip/kusnap_iref.spice` | beta multiplier on res_xhigh_po (through the `kusnap_rtc` wrapper, which applies the kit's TC1 and TC2), enable switches, start-up leg and the `hold` output |
-| `ip/kusnap_refmirror.spice` | 1:8 nfet_01v8_lvt pair, 1:1 pfet_01v8_lvt mirror, output device toward the DAC |
-| `ip/kusnap_dac.spice` | 44-unit base and binary groups of 1 to 32 nfet units switched in their drains, charge and discharge bias diodes; typed out by `ip/kusnap_dac.py` (`make dac`) |
-| `ip/kusnap_ramp.spice` | current source and sink, their switches, the reset and Ct (cap_mim_m3_1) |
-| `ip/kusnap_schmitt.spice` | six-transistor inverting Schmitt trigger, M3 and M4 gated by clk |
-| `ip/kusnap_buf.spice` | three tapered stages from the trigger output to clk, the last a NOR with `hold` |
+| File | Drawn | Contents |
+|---|---|---|
+| `ip/kusnap.spice` | no | top: the five blocks and estimated wire loads on the nets between them |
+| `ip/kusnap_iref.spice` | no | beta multiplier on res_xhigh_po (through the `kusnap_rtc` wrapper, which applies the kit's TC1 and TC2), enable switches, start-up leg and the `hold` output |
+| `ip/kusnap_refmirror.spice` | yes | 1:8 nfet_01v8_lvt pair, 1:1 pfet_01v8_lvt mirror, output device toward the DAC |
+| `ip/kusnap_dac.spice` | yes | 44-unit base and binary groups of 1 to 32 nfet units switched in their drains, charge and discharge bias diodes; typed out by `ip/kusnap_dac.py` (`make dac`) |
+| `ip/kusnap_ramp.spice` | no | current source and sink, their switches, the reset and Ct (cap_mim_m3_1) |
+| `ip/kusnap_schmitt.spice` | yes | six-transistor inverting Schmitt trigger, M3 and M4 gated by clk |
+| `ip/kusnap_buf.spice` | no | three tapered stages from the trigger output to clk, the last a NOR with `hold` |
 
 The period is T = Ct·ΔV·(1/Ich + 1/Idis) plus the trigger and buffer delays, each counted twice, with
 Ich and Idis proportional to 44 + code. The production procedure (`prodtest/procedure.py`) measures
@@ -61,50 +61,91 @@ flows while the timer runs. At release the DAC input line overshoots its final l
 (tt and fast), so the first full period after start-up at code 63 is 12 to 18 % short of the settled
 period (hand deck with signoff's settings, not kept).
 
+## Drawn core
+
+The DAC, the reference mirror and the trigger are drawn by one klayout.db script, `layout/core.py`
+(`make layout` writes `build/layout/CELL.gds`, and `make layout-plots` rewrites the pictures below). The
+drawn blocks carry no estimated wire loads: `signoff/kusnap.toml` simulates their extracted netlists
+(capacitance only) in every testbench, while the ramp with Ct, the buffer and the rest of the reference
+stay schematic with estimated wire loads. `signoff/kusnap_core.toml` runs DRC (the kit's KLayout deck and
+Magic's full rules), LVS and extraction on the three blocks, and one row on each block alone.
+
+| Block | Size (µm) | Arrangement |
+|---|---|---|
+| `kusnap_dac` | 122.3 × 100.2 | 107 units (w=2, l=10) on a 5 × 23 grid with 8 spare cells, inside a ring of dummy units (68 dummies in all, every terminal on vss). b0 takes the centre cell, and every other group takes point-symmetric pairs dealt out by radius, so each group's centroid is the array centre and its mean distance from it is 25 to 28 µm. Every unit has its source on the left; each column has one poly gate on `in`. The input diode is split into two halves of 10 fingers, one on each side of the array at its centre height. The switches and bias devices sit below. |
+| `kusnap_refmirror` | 96.7 × 42.3 | The 1:8 pair on a 3 × 3 grid with xn1 in the middle, inside a ring of 16 dummies. The pfets form one row of 22 fingers (w=8, l=4): pairs with a shared drain in the order C A C B C C B C A C (A xp1, B xp2, C xp3), with a dummy finger at each end. |
+| `kusnap_schmitt` | 15.6 × 26.6 | M6 (8 fingers) beside M2 (4 fingers), both with shared drains; M1 beside M5 in one well with M4. |
+
+The drawn gate on the DAC input line is 2182.5 µm² (units 2140, input diode 42.5), and its extracted
+wiring adds 180 fF against the 20 fF estimated before layout. The start-up rows are met with this load.
+
+Rows of the core configuration, on the extracted blocks (`signoff run signoff/kusnap_core.toml`):
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| dac_code63_ratio | charging current at code 63 over code 0, DAC with the ramp as load, 40 nA in | 2.0 to 2.5 | 2.44 | 2.15 | 2.27 |
+| mirror_output_ratio | output current into a copy of the DAC input diode over the resistor current | 2.7 to 3.4 | 3.05 | 2.94 | 3.25 |
+| trigger_window | static window VHL − VLH with the buffer closing the loop (mV) | at least 100 | 203 | 202 | 184 |
+
+Two planted faults run in that configuration, each a patch in `tests/faults/` applied to a copy:
+`mirror_output_short` draws and sizes the mirror's output device at w=64 in place of 96 and is caught
+by mirror_output_ratio (1.97 to 2.17), and `dac_unit_drain_open` leaves one b5 unit's drain off its bus
+and is caught by LVS.
+
+![DAC](doc/plots/layout_kusnap_dac.png)
+![Reference mirror](doc/plots/layout_kusnap_refmirror.png)
+![Schmitt trigger](doc/plots/layout_kusnap_schmitt.png)
+
+The pictures are written by `layout/core.py --plots doc/plots`.
+
 ## Results
 
-All figures below are from the schematic (no layout has been drawn yet), with every MOSFET's junction
-areas and estimated wire loads. They come from one `signoff run signoff/kusnap.toml` of this design
-(report in `build/signoff/kusnap/report.json`, other printed figures in each run's log under
-`build/signoff/kusnap/spec`). The corners are tt (0.60 V, 27 °C), slow (ss, high R and C, 0.57 V,
-0 °C) and fast (ff, low R and C, 0.63 V, 70 °C); rows marked "at 27 °C, 0.60 V" hold that point at each
-process corner. Rows of the project's own (not in the specification's limits) are marked (p).
+Every figure below comes from one `signoff run signoff/kusnap.toml` of this design (report in
+`build/signoff/kusnap/report.json`, other printed figures in each run's log under
+`build/signoff/kusnap/spec`). Every testbench but `rtc` simulates the extracted core (the DAC, the
+reference mirror and the trigger, extracted by Magic with capacitance only) together with the schematic
+of the rest (resistor, start-up leg, ramp with Ct and buffer), with junction areas and estimated wire
+loads; signoff reports such mixed runs as "on the schematic". `rtc` simulates the resistor alone. The
+corners are tt (0.60 V, 27 °C), slow (ss, high R and C, 0.57 V, 0 °C) and fast (ff, low R and C, 0.63 V,
+70 °C); rows marked "at 27 °C, 0.60 V" hold that point at each process corner. Rows of the project's own
+(not in the specification's limits) are marked (p). Before layout, on the schematic alone, f(0) and f(63)
+at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core runs about 3 % faster.
 
 | Bench | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 21.82 | 17.00 | 27.79 |
-| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 51.98 | 37.85 | 67.67 |
-| bracket | f(0) and f(63) over 24 mismatch samples, 27 °C, 0.60 V (kHz) (p) | at most 32, at least 32 | | 15.63 to 18.33 and 34.08 to 41.73 | 25.51 to 30.67 and 60.00 to 73.81 |
-| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.23 (code 21) | −0.49 (code 44) | +0.91 (code 7) |
-| trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.73 | 0.90 | 0.69 |
-| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3778 | −3887 | −2833 |
-| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.5 to +7.9 | **−8.2 to +14.6** | **−2.6 to +15.3** |
-| drift | VLH over the grid (mV) | at least 2φ | 257 to 312 | 157 to 265 | 311 to 356 |
-| drift | VDD − VHL over the grid (mV) | at least 2φ | 111 to 135 | 145 to 178 | 73 to 102 |
-| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.23 | −8.6 (a) | +5.7 (a) |
+| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 22.48 | 17.96 | 27.64 |
+| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 53.36 | 39.66 | 67.06 |
+| bracket | f(0) and f(63) over 24 mismatch samples, 27 °C, 0.60 V (kHz) (p) | at most 32, at least 32 | | 16.01 to 20.29 and 37.00 to 42.29 | 24.40 to 30.76 and 61.24 to 74.42 |
+| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.05 (code 19) | +0.17 (code 40) | +0.28 (code 7) |
+| trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.74 | 0.91 | 0.69 |
+| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3832 | −3991 | −2805 |
+| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.8 to +7.7 | **−8.6 to +15.3** | **−2.8 to +15.1** |
+| drift | VLH over the grid (mV) | at least 2φ | 257 to 313 | 151 to 266 | 312 to 356 |
+| drift | VDD − VHL over the grid (mV) | at least 2φ | 110 to 135 | 144 to 180 | 72 to 102 |
+| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.05 | −8.5 (a) | +4.8 (a) |
 | clock | rail_gap_pct (%) | at most 10 | 0 | 0 | 0 |
-| mc_start | full_periods, 50 samples (0.57 V, 0 °C) | at least 2 | | 3 to 5 | |
-| mc_start | hyst_mv, 50 samples | at least 50 | | 222 to 263 | |
+| mc_start | full_periods, 50 samples (0.57 V, 0 °C) | at least 2 | | 4 to 6 | |
+| mc_start | hyst_mv, 50 samples | at least 50 | | 211 to 265 | |
 | mc_start | out_low_pct and out_high_pct, 50 samples | at most 10, at least 90 | | 0 and 100 | |
-| mc_start | t_first_us, 50 samples (p) | at most 300 | | 184 to 238 | |
+| mc_start | t_first_us, 50 samples (p) | at most 300 | | 184 to 219 | |
 | mc_start | early_edges, clock edges before the first ramp of Ct, 50 samples (p) | 0 | | 0 | |
-| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 161 to 198 and 131 to 176 | |
-| startup | t_first_us after a 10 µs supply ramp, code 0 and code 63 | at most 300 | 156 and 56 | 210 and 88 | 96 and 36 |
-| startup | t_restart_us after 1 ms of EN low, code 0 and code 63 (p) | at most 300 | 126 and 40 | 140 and 61 | 92 and 31 |
+| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 159 to 204 and 125 to 185 | |
+| startup | t_first_us after a 10 µs supply ramp, code 0 and code 63 | at most 300 | 152 and 54 | 200 and 85 | 96 and 36 |
+| startup | t_restart_us after 1 ms of EN low, code 0 and code 63 (p) | at most 300 | 125 and 40 | 134 and 62 | 94 and 32 |
 | clk_hold | CLK crossings of VDD/2 while hold is high, 10 µs ramp (p) | 0 | 0 | 0 | 0 |
-| ref_start | t_settle_us after power-up and after EN | at most 300 | 28 and 28 | 56 and 46 | 16 and 17 |
+| ref_start | t_settle_us after power-up and after EN | at most 300 | 30 and 30 | 60 and 48 | 18 and 18 |
 | ref_start | slow_ramp_dev_pct, 300 µs after a 10 ms supply ramp (%) (p) | at most 5 | 0.00 | 0.00 | 0.00 |
-| power | p_nw at code 63 | at most 150 at tt | 86.5 | 58.3 | 453.7 |
-| power | i_disabled_na, EN low (p) | at most 20 | 0.29 | 0.10 | 14.75 |
-| power | CLK rise and fall, 10 to 90 % (ns) | | 26 and 13 | 174 and 43 | 13 and 4 |
-| ramp_current | charging current change from VLH to VHL, code 0 and 63 (%) (p) | at most 5 | 2.8 and 2.8 | 1.5 and 3.6 | 4.6 and 4.8 |
+| power | p_nw at code 63 | at most 150 at tt | 87.1 | 59.8 | 452.5 |
+| power | i_disabled_na, EN low (p) | at most 20 | 0.32 | 0.12 | 14.67 |
+| power | CLK rise and fall, 10 to 90 % (ns) | | 28 and 13 | 182 and 45 | 14 and 4 |
+| ramp_current | charging current change from VLH to VHL, code 0 and 63 (%) (p) | at most 5 | 2.8 and 2.9 | 1.6 and 4.0 | 4.6 and 4.8 |
 | ramp_current | discharging current change from VHL to VLH, code 0 and 63 (%) (p) | at most 5 | 0.1 and 0.1 | 0.1 and 0.3 | 1.7 and 0.8 |
-| dac_steps | carry step from code 31 to 32 (%) (p) | at least 0 | 0.91 | 0.99 | 1.16 |
-| dac_steps | charging current at code 63 over code 0 | | 2.42 | 2.27 | 2.36 |
-| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 14.2 to 22.3 | 5.5 to 8.5 | 39.1 to 54.2 |
-| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 28.1 to 34.0 | 21.5 to 25.9 | 49.7 to 73.0 |
-| ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −2403 | −1994 | −3226 |
-| rtc | resistor at 70 °C and at 0 °C over 25 °C (p) | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
+| dac_steps | carry step from code 31 to 32 (%) (p) | at least 0 | 0.91 | 0.98 | 1.16 |
+| dac_steps | charging current at code 63 over code 0 | | 2.42 | 2.26 | 2.36 |
+| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 13.3 to 21.4 | 4.2 to 7.4 | 38.3 to 53.6 |
+| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 29.4 to 35.0 | 23.3 to 27.8 | 50.6 to 73.5 |
+| ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −2381 | −1975 | −3211 |
+| rtc | resistor at 70 °C and at 0 °C over 25 °C (p), resistor alone | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
 Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slow and fast the figure
 is the drift of the trimmed part at the corner's own supply and temperature. The drift misses at slow
@@ -138,8 +179,9 @@ not broken down again. In the reference, `xp1` gave 3.0 %, `xp3` 1.6 % (1.2 % af
 | trigger's static window (24 samples) | 3.0 % | 3.0 % |
 
 The whole timer's spread is measured by the rows `bracket_code0_spread` and `bracket_code63_spread`:
-σ(f) is 4.3 % (code 0) and 5.1 % (code 63) at slow and 4.7 % and 4.9 % at fast over 24 samples (signoff
-run). The plan's 4 % is not reached, because the reference mirror and the trigger cannot grow without
+σ(f) is 4.5 % (code 0) and 3.7 % (code 63) at slow and 5.0 % and 4.7 % at fast over 24 samples (signoff
+run, extracted core). On the schematic before layout it was 4.3 and 5.1 % at slow and 4.7 and 4.9 % at
+fast. The plan's 4 % is not reached, because the reference mirror and the trigger cannot grow without
 slowing the start-up and the trips, so the trim range was widened instead (44-unit base).
 
 ### Crossings
@@ -154,8 +196,8 @@ every crossing, and the charging current's change along the ramp misses 5 % with
 Every row that is not met, and every part of the specification not built yet, stands in
 `signoff/pending` with its best figure and reason; CI prints that list. Not built yet: the behavioural
 model (rows model_mc and model_agree), the recalibration engine (rows cal_bench, cal_reset, cal_flow and
-the retention and busy rules of `doc/recalibration.rst`), the drawn and extracted core, and the four
-planted faults. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
+the retention and busy rules of `doc/recalibration.rst`), and two of the four planted faults (the one
+that moves a model figure and the logic fault). Design failures met so far are in `doc/failures.md`, the review of the plan and of the
 first landing in `doc/design_review.rst`, and the attempts on rows still missed in `doc/attempts/`.
 
 ## Use
@@ -168,7 +210,8 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 |---|---|
 | `make run` | simulates the timer at typical, trims it as in production, and prints its frequency (`f_clock_khz`, `err_pct`) and power (`p_nw`) |
 | `make test` | installs the Python packages of `requirements.txt` and runs the tests in `tests/` |
-| `make signoff` | `signoff run signoff/kusnap.toml`, every check at every corner |
+| `make layout` | draws the core into `build/layout/` (the sign-off configurations read it) |
+| `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |
 
