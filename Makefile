@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots run test signoff dac crossings
+.PHONY: deps layout layout-plots model run test signoff dac crossings
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v verilator >/dev/null || { apt-get update -qq && apt-get install -y -qq verilator; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off command is needed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -16,13 +17,22 @@ layout: deps
 layout-plots: deps
 	$(PYTHON) layout/core.py --plots doc/plots
 
+# the behavioural model's 64-code sweep, which the model testbenches run
+MODEL_SOURCES := model/kusnap_model.sv model/tb_sweep.sv
+
+model: build/model/kusnap_sweep
+
+build/model/kusnap_sweep: $(MODEL_SOURCES) | deps
+	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_sweep $(MODEL_SOURCES) \
+		--Mdir build/model -o kusnap_sweep
+
 run: layout
 	signoff sim $(CONFIG) clock power --corner tt -j $(JOBS) --out build/signoff/run
 
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout model
 	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config -j $(JOBS) || exit 1 ;; esac; done
 
 dac:

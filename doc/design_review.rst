@@ -68,8 +68,10 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - Each threshold is overshot by I·td/Ct, so each delay counts twice; the plan's period was 1 %
        short at slow.
      - minor
-     - The period equation counts each delay twice.
-     - ``model_agreement`` (the model is not built yet, listed in ``signoff/pending``).
+     - The period equation counts each delay twice. The model (``model/kusnap_model.sv``) runs each
+       ramp on past its trip for the delay at the code's slope, so the overshoot enters both half periods.
+     - ``model_agreement`` (``model_agree.err_pct``); ``tests/test_model.py`` holds the model to the
+       equation with equal currents.
    * - DR8
      - cap_mim_m3_1 also moves its width, so Ct varies by +12.4 % and −11.8 % and the plan's trim range
        missed 32.0 kHz at the corners.
@@ -81,7 +83,9 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - minor
      - Trims take four runs, steady-state runs start near the steady state and last three periods, and
        faults are aimed at short benches.
-     - ``tests/test_procedure.py`` (four readings); the wall time that ``.ci/run`` prints.
+     - ``tests/test_procedure.py`` (four readings); the wall time that ``.ci/run`` prints. The model's
+       150 sample sets are three short block testbenches each, and its planted fault runs the
+       three-corner ``model_agree`` only.
    * - DR10
      - With gate-switched bits, code 63 loads the bias line 2.3 times as much as code 0.
      - minor

@@ -98,6 +98,49 @@ and is caught by LVS.
 
 The pictures are written by `layout/core.py --plots doc/plots`.
 
+## Behavioural model
+
+`model/kusnap_model.sv` is a real-number SystemVerilog model of the timer, built with Verilator (`make
+model`). The ramp runs between the trigger's static trips VLH and VHL at the code's charging and
+discharging currents into Ct, with each current straight in vc between its values at the two trips.
+Each trip is followed by the trigger and buffer delay at the code's slope before clk turns the ramp
+round, so each delay counts in both half periods. At each clk edge the trigger's switching steps vc
+towards the next ramp, and as each half period starts the ramp's switch shares the charge of its source
+or sink node with Ct. A code's current is the base plus the unit currents of the groups switched on,
+less a compression term that the reading at code 63 sets: at low supply the sum of the groups overstates
+the whole DAC by up to 6 %, because the units near the edge of saturation as their drain line drops.
+
+Its parameters come from three short block testbenches of the transistors (`bench/model_blocks.py`, with
+the extracted core), run by the model's own command testbench at the same corner and mismatch sample:
+
+| Testbench | Circuit | Parameters |
+|---|---|---|
+| trips | trigger, buffer and flop on a 40 ms triangle | VLH, VHL |
+| currents | reference, DAC and ramp with vc held, each code in turn (base, each group alone, all) | charging and discharging currents at both trips, compression, charge shared as each half period starts |
+| delays | trigger, buffer, flop and Ct in a loop with an ideal current switched by clk, at the currents of codes 0 and 63 | delays, steps at the clk edges, Ct on vc |
+
+The trips and delays testbenches place the trigger, buffer, flop and Ct in the same order, so a mismatch
+sample draws the same devices in both.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| bracket_code0_mismatch | f(0) over 50 samples, 27 °C, 0.60 V (kHz) | at most 32 | 20.25 to 24.62 | 16.27 to 19.33 | 24.88 to 30.47 |
+| bracket_code63_mismatch | f(63) over 50 samples (kHz) | at least 32 | 48.06 to 57.85 | 36.28 to 42.73 | 60.62 to 74.07 |
+| monotonic_mismatch | smallest step over 64 codes, 50 samples (%) | at least 0 | **−0.36** to 0.91 | **−0.23** to 0.80 | **−0.37** to 0.94 |
+| model_end_ratio (p) | f(63)/f(0) over 50 samples | 2.0 to 2.5 | 2.33 to 2.39 | 2.18 to 2.25 | 2.37 to 2.46 |
+| model_agreement | model against transistors at the model's trimmed code, corner's own supply and temperature (%) | ±2 | +0.65 (code 19) | −1.27 (code 40) | −1.09 (code 7) |
+| monotonic | smallest step over 64 codes, no mismatch (%) | at least 0 | 0.86 | 0.70 | 0.89 |
+
+The figures come from `signoff sim signoff/kusnap.toml model_mc model_agree` (model, with parameters from
+the extracted core). At the model's trimmed code the transistors read 32.02 kHz at tt, 29.29 kHz at slow
+(0.57 V, 0 °C) and 33.55 kHz at fast (0.63 V, 70 °C), where the model reads 31.81, 29.67 and 33.91 kHz.
+The one sample that steps down (sample 36, at every corner) does so from code 31 to code 32, where its b5
+group reads 30.4 units of b0 against 30.7 for b0 to b4 together; it is listed in `signoff/pending`.
+
+The planted fault `dac_trim45_swapped` (`tests/faults/dac_trim45_swapped.patch`) types the DAC's groups
+with trim4 and trim5 swapped, in the netlist and the layout alike, so LVS still passes; the model's
+64-code sweep in `model_agree` catches it in the row monotonic.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/kusnap.toml` of this design (report in
@@ -194,10 +237,9 @@ every crossing, and the charging current's change along the ramp misses 5 % with
 ## Open items
 
 Every row that is not met, and every part of the specification not built yet, stands in
-`signoff/pending` with its best figure and reason; CI prints that list. Not built yet: the behavioural
-model (rows model_mc and model_agree), the recalibration engine (rows cal_bench, cal_reset, cal_flow and
-the retention and busy rules of `doc/recalibration.rst`), and two of the four planted faults (the one
-that moves a model figure and the logic fault). Design failures met so far are in `doc/failures.md`, the review of the plan and of the
+`signoff/pending` with its best figure and reason; CI prints that list. Not built yet: the recalibration
+engine (rows cal_bench, cal_reset, cal_flow and the retention and busy rules of `doc/recalibration.rst`)
+and the logic fault. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
 first landing in `doc/design_review.rst`, and the attempts on rows still missed in `doc/attempts/`.
 
 ## Use
@@ -211,6 +253,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make run` | simulates the timer at typical, trims it as in production, and prints its frequency (`f_clock_khz`, `err_pct`) and power (`p_nw`) |
 | `make test` | installs the Python packages of `requirements.txt` and runs the tests in `tests/` |
 | `make layout` | draws the core into `build/layout/` (the sign-off configurations read it) |
+| `make model` | builds the behavioural model's 64-code sweep into `build/model/` (the model testbenches run it) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |

@@ -197,3 +197,43 @@ ends.
 bar at the right and reached M1 along a poly bar that passed under M5 and M4, so their gate contacts
 came within 0.17 µm and would have joined `in` to `p` and `fb`. `in` now leaves at the left end. An
 n-tap drawn past the nwell in the same cut became a p-tap and joined vdd to the substrate.
+
+## Behavioural model
+
+These figures come from `signoff sim signoff/kusnap.toml model_mc --corner tt --samples 0` and
+`model_agree --corner tt` on the extracted core, against the transistors' f(0) of 22.49 kHz and f(63)
+of 53.36 kHz (trim, same core).
+
+**The first model ran 10 % slow.** It charged Ct from the static trips at the static currents and gave
+20.2 kHz at code 0. In the oscillator, vc jumps by about 12 mV as charging starts, because the charge
+switch connects the source node, which sits near VDD while the ramp discharges, to Ct. The discharge side
+does the same with the sink node, and both bias lines are kicked and recover over about 10 µs. The
+currents testbench now switches clk with vc held and reads the charge beyond the steady current over
+10 µs after each switching (9 to 10 fC as charging starts and 37 to 40 fC as discharging starts at tt),
+and the model adds it to Ct at the start of each half period.
+
+**The model then ran 3 % slow.** As the trigger flips at VHL, its output couples back through the input
+devices and steps vc down by about 11 mV, and by 2 mV the other way at VLH. The delays testbench now reads
+vc at each clk edge and where the next ramp, drawn back from 1 µs later, meets that edge, and the model
+applies the difference. f(0) and f(63) then came within +0.1 and −0.3 %.
+
+**Mid codes still ran 1.4 % slow.** The trip delays were interpolated straight in the current between
+codes 0 and 63, but a slow trip lasts about as long as the ramp takes to cross a fixed part of the window
+(1.67 µs at code 0 and 0.84 µs at code 63 for the VLH trip at tt), so the delay goes nearly as 1/I. The
+model now interpolates the delays straight in 1/I, and codes 18 to 20 came within −0.24 %.
+
+**Delays read at one mismatch sample spread by a microsecond.** The static trips came from one testbench
+and the delays from another, and ngspice draws mismatch per device in the order of the deck, so the two
+trigger copies were different parts: td_rise at tt spread from −1.2 to +2.6 µs over 50 samples. Both
+testbenches now place the trigger, buffer, flop and Ct first and in the same order, and the spread fell
+to σ = 27 ns.
+
+**The delays testbench switched current in the middle of a reading.** Its phases were sized from an
+estimate of the period without the delays, which at slow (4 to 5 µs delays) ran short, so the code-0
+period was read across the switch to the code-63 current. Each phase is now sized with Ct of 1.4 pF and
+10 µs for each delay, and a reading that leaves its phase fails.
+
+**At slow the carry from code 31 to code 32 read flat in the model.** The groups read alone sum to 6 %
+more than the DAC at code 63 at 0.57 V and 0 °C, because the units lose saturation as their drain line
+drops with the current, while the transistors still rise 0.98 % at that carry (dac_steps). The model now
+takes a compression term from the code-63 reading, and its smallest nominal step at slow is 0.70 %.
