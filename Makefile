@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots run test signoff dac crossings
+.PHONY: deps layout layout-plots run test signoff dac crossings cal-reset cal-lint cal-sanity
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -38,3 +38,19 @@ crossings: layout
 		-j $(JOBS) --out build/crossings > crossings/last_run.txt; echo "signoff sim exit $$?" >> crossings/last_run.txt
 	cat crossings/last_run.txt
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings_table.rst
+
+# recalibration engine: reset test and sanity bench in Icarus, lint in Verilator
+CAL_RTL := rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv
+
+cal-reset:
+	rtl/cal_reset.sh build/rtl
+
+cal-lint:
+	verilator --lint-only -Wall rtl/kusnap_cal.sv
+	verilator --lint-only -Wall rtl/kusnap_trim_latch.sv
+
+cal-sanity:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_cal_sanity $(CAL_RTL) rtl/tb_cal_sanity.sv
+	vvp -n build/rtl/tb_cal_sanity | tee build/rtl/tb_cal_sanity.log
+	grep -q '^sanity_errors = 0$$' build/rtl/tb_cal_sanity.log

@@ -1,9 +1,8 @@
 Recalibration engine
 ====================
 
-The recalibration engine (``rtl/kusnap_cal.sv``) is not built yet. This page holds the rules that it
-and its integration must follow, so that the rows of ``signoff/pending`` that name it can be closed
-against a written description.
+The recalibration engine (``rtl/kusnap_cal.sv``) and its trim latch bank (``rtl/kusnap_trim_latch.sv``)
+follow the rules on this page, which also bind the radio that integrates them.
 
 Operation
 ---------
@@ -12,6 +11,10 @@ The engine runs the production procedure in the radio's 1.8 V sky130hd domain. I
 edges over a fixed number of crystal cycles, which is linear in frequency, measures codes 0 and 63,
 interpolates and measures the neighbour across 32.0 kHz. Its sleep-clock input comes through a level
 shifter until the macro has a 1.8 V output.
+
+The target is an integer count. With a 32 MHz crystal the default window of 2 000 000 cycles (62.5 ms)
+holds exactly 2000 periods of 32.0 kHz, so ``TARGET_COUNT`` is 2000 and one count is 0.05 %. A window
+and crystal whose target is not an integer must be changed to one that is.
 
 Code retention
 --------------
