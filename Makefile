@@ -7,6 +7,7 @@ JOBS ?= $(shell nproc)
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v verilator >/dev/null || { apt-get update -qq && apt-get install -y -qq verilator; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off command is needed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -20,11 +21,19 @@ layout-plots: deps
 # the behavioural model's 64-code sweep, which the model testbenches run
 MODEL_SOURCES := model/kusnap_model.sv model/tb_sweep.sv
 
-model: build/model/kusnap_sweep
+model: build/model/kusnap_sweep build/cal_bench/kusnap_cal_bench
 
 build/model/kusnap_sweep: $(MODEL_SOURCES) | deps
 	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_sweep $(MODEL_SOURCES) \
 		--Mdir build/model -o kusnap_sweep
+
+# the recalibration engine and its latch bank around the model, for the cal_bench testbench
+CAL_BENCH_SOURCES := model/kusnap_model.sv rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv rtl/tb_cal_bench.sv
+
+build/cal_bench/kusnap_cal_bench: $(CAL_BENCH_SOURCES) | deps
+	mkdir -p build/cal_bench
+	verilator --binary -Wno-lint -Wno-style -Wno-ZERODLY -Wno-WAITCONST --top-module tb_cal_bench \
+		$(CAL_BENCH_SOURCES) --Mdir build/cal_bench -o kusnap_cal_bench
 
 run: layout
 	signoff sim $(CONFIG) clock power --corner tt -j $(JOBS) --out build/signoff/run

@@ -11,6 +11,11 @@ BASE_UNITS = 44
 # the step measured between the two codes read near the target, against the period equation's
 STEP_RANGE = (0.5, 2.0)
 
+# the kept code's distance from the target, in the period equation's local step. The nearer of two
+# bracketing codes lies within half of their measured step, and a healthy part's step exceeds the
+# equation's by a few per cent, so half of the equation's step failed parts whose target fell midway.
+KEPT_RANGE = 0.75
+
 
 class TrimError(Exception):
     """The part or its readings can't be trimmed; the message says why."""
@@ -61,7 +66,7 @@ def trim(measure_period, target_hz=32000.0):
     The interpolation follows the period equation through the end codes (period_equation), which holds the
     trigger's delays as well as the ramp. The two codes read near the target must bracket it, the step
     between them must lie within STEP_RANGE of the step that the same equation predicts there, and the kept
-    code must lie within half of the equation's local step at that code.
+    code must lie within KEPT_RANGE of the equation's local step at that code.
     """
     readings = {}
 
@@ -109,10 +114,10 @@ def trim(measure_period, target_hz=32000.0):
         raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, a step of "
                         f"{measured_step:.1f} Hz against {predicted_step:.1f} Hz from the period equation")
 
-    # nearer code, within half of the step that the period equation predicts there
+    # nearer code, within KEPT_RANGE of the step that the period equation predicts there
     kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
     step = predicted_hz(kept + 1) - predicted_hz(kept)
-    if abs(kept_hz - target_hz) > 0.5 * step:
-        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than half a local step ({step:.1f} Hz) "
-                        f"from {target_hz:.1f} Hz")
+    if abs(kept_hz - target_hz) > KEPT_RANGE * step:
+        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than {KEPT_RANGE} of a local step "
+                        f"({step:.1f} Hz) from {target_hz:.1f} Hz")
     return TrimResult(kept, kept_hz, target_hz, dict(readings))

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/.."
-out=${1:-build/rtl}
+out=${1:-${SIGNOFF_DIR:-build/rtl}}
 mkdir -p "$out"
 
 command -v iverilog >/dev/null || { echo "iverilog is not installed" >&2; exit 1; }

@@ -106,7 +106,7 @@ module kusnap_cal #(
     logic signed [WW-1:0] mul_product;
 
     logic [6:0]    pair_code;
-    logic [CW:0]   pair_factor;
+    logic [CW+1:0] pair_factor;
     logic [7:0]    quotient;
     logic [2:0]    divide_bit;
     logic          clamped;
@@ -475,7 +475,7 @@ module kusnap_cal #(
                         state <= FAIL;
                     end else begin
                         pair_code   <= {1'b0, code_middle < code_neighbour ? code_middle : code_neighbour};
-                        pair_factor <= {1'b0, measured_step};
+                        pair_factor <= {2'b00, measured_step};
                         code_kept   <= middle_nearer ? code_middle : code_neighbour;
                         pass        <= PASS_STEP;
                         step        <= 4'd3;
@@ -489,16 +489,16 @@ module kusnap_cal #(
                         state <= FAIL;
                     end else begin
                         pair_code   <= {1'b0, code_kept};
-                        pair_factor <= {middle_nearer ? error_middle : error_neighbour, 1'b0};
+                        pair_factor <= {middle_nearer ? error_middle : error_neighbour, 2'b00};
                         pass        <= PASS_KEPT;
                         step        <= 4'd3;
                         state       <= MATH;
                     end
                 end
 
-                // 2 |n - target| * D(x) D(x+1) <= KN
+                // 4 |n - target| * D(x) D(x+1) <= 3 KN: the kept code within 0.75 of the local step
                 CHECK_KEPT: begin
-                    if (reg_pr > reg_kn) state <= FAIL;
+                    if (reg_pr > (reg_kn <<< 1) + reg_kn) state <= FAIL;
                     else                 state <= ACCEPT;
                 end
 

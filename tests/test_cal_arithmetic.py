@@ -42,8 +42,8 @@ def engine(read):
     if kn > 2 * measured or measured > 2 * kn:
         return "failed", None
     kept, count = (code, middle) if abs(middle - TARGET) <= abs(other - TARGET) else (neighbour, other)
-    error = 2 * abs(count - TARGET) * denominator(kept, first, last) * denominator(kept + 1, first, last)
-    return ("failed", None) if error > kn else ("done", kept)
+    error = 4 * abs(count - TARGET) * denominator(kept, first, last) * denominator(kept + 1, first, last)
+    return ("failed", None) if error > 3 * kn else ("done", kept)
 
 
 def part(rng):
