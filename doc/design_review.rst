@@ -54,7 +54,8 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - A halved f(0) reading passes the slope and range checks and the procedure keeps a code 12 % off.
      - serious
      - A result is kept only when the measured neighbours bracket 32.0 kHz and the kept code lies
-       within half a local step; f(63)/f(0) outside 2.0 to 2.5 fails.
+       within 0.75 of the period equation's local step (half a step failed healthy parts whose target
+       fell midway, ``doc/recalibration.rst``); f(63)/f(0) outside 2.0 to 2.5 fails.
      - ``tests/test_procedure.py`` (halved and doubled readings at each end and in the middle,
        garbled readings); ``trim``.
    * - DR6
@@ -63,7 +64,8 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - serious
      - The engine clamps to the end code, raises a flag, restores the last good code on any failure and
        never leaves a probe code on the pins.
-     - ``cal_bench`` (the engine is not built yet, listed in ``signoff/pending``).
+     - ``cal_bench`` cases ``out_of_range_hot`` (f(0) at 33 kHz, clamped to code 0) and ``garbled`` (a
+       stuck level shifter, the production code restored); the planted fault ``cal_probe_left_on_trim``.
    * - DR7
      - Each threshold is overshot by I·td/Ct, so each delay counts twice; the plan's period was 1 %
        short at slow.
@@ -110,14 +112,17 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - The accepted code is held in always-on latches on the 0.60 V rail, loaded with the production
        code. The engine overrides them only while it calibrates, and its outputs are isolated while its
        domain is off (``doc/recalibration.rst``).
-     - not built yet: ``recal_code_retention`` in ``signoff/pending``.
+     - ``cal_bench`` case ``domain_off`` (TRIM holds the production code while the domain is off, then a
+       calibration succeeds); ``cal_reset``. The bank exists as RTL only (``latch_bank_transistors`` in
+       ``signoff/pending``).
    * - R2-3
      - Recalibration applies codes 0 and 63 to the running timer, so the wake-up counter receives 927
        edges in 20 ms in place of 640 on a fast part and the next wake-up comes 9 ms early.
      - serious
      - The engine has a busy output, and the radio reloads the wake-up counter from its crystal time
        when busy falls (``doc/recalibration.rst``).
-     - not built yet: ``recal_busy`` in ``signoff/pending``.
+     - ``cal_bench``: no probe code reaches TRIM while busy is low, and the clock edges counted while busy
+       is high match the model's periods at the codes applied, in every case.
    * - R3-1
      - At slow, code 0, mismatch samples 17, 20 and 41 ended their first full period at 314, 321 and
        407 µs after the 10 µs supply ramp, because the start-up injector, gated by a sense node at
