@@ -23,6 +23,7 @@ def main():
         print(f"clk_high_mv = {1e3 * point.clk_high:.2f}")
         print(f"err_pct = {100.0 * (point.frequency_hz / TARGET_HZ - 1.0):.4f}")
         print(f"rail_gap_pct = {point.rail_gap_pct:.4f}")
+        print(f"duty_pct = {point.duty_pct:.2f}")
     except (TrimError, spice.SimulationError) as error:
         print(f"clock: {error}", file=sys.stderr)
         return 1

@@ -45,10 +45,16 @@ class Reading:
     clk_high: float
     vlh: float
     vhl: float
+    high_time: float
 
     @property
     def frequency_hz(self):
         return 1.0 / self.period
+
+    @property
+    def duty_pct(self):
+        """Share of the period with CLK above half the supply."""
+        return 100.0 * self.high_time / self.period
 
     @property
     def rail_gap_pct(self):
@@ -91,6 +97,7 @@ def measures(code, vdd):
     clk, x, vc = f"v(clk_{name})", f"v(xdut_{name}.x)", f"v(xdut_{name}.vc)"
     half = f"{vdd / 2:g}"
     lines = [f"meas tran {name}_rise{edge} when {clk}={half} rise={edge} td={SETTLE_US:g}u" for edge in range(1, EDGES + 1)]
+    lines.append(f"meas tran {name}_fall1 when {clk}={half} fall=1 td=$&{name}_rise1")
     window = f"from=$&{name}_rise1 to=$&{name}_rise{EDGES}"
     lines += [f"meas tran {name}_low min {clk} {window}",
               f"meas tran {name}_high max {clk} {window}",
@@ -149,7 +156,10 @@ def reading(values, code, vdd, temp):
     low, high = figure("low"), figure("high")
     if not low < high:
         raise MeasurementError(f"{name}: CLK low level {low:g} V is not below its high level {high:g} V")
-    return Reading(code, vdd, temp, period, low, high, figure("vlh"), figure("vhl"))
+    high_time = figure("fall1") - figure("rise1")
+    if not 0.0 < high_time < period:
+        raise MeasurementError(f"{name}: CLK stays high {high_time:g} s of a {period:g} s period")
+    return Reading(code, vdd, temp, period, low, high, figure("vlh"), figure("vhl"), high_time)
 
 
 class Backend:

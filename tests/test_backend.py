@@ -40,6 +40,13 @@ def test_reading_from_a_log():
     assert point.frequency_hz == pytest.approx(32000.0, rel=1e-6)
     assert (point.vlh, point.vhl) == (pytest.approx(0.2), pytest.approx(0.49))
     assert point.rail_gap_pct == pytest.approx(5.0)
+    assert point.duty_pct == pytest.approx(48.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("fall", [1.0e-4, 1.4e-4])
+def test_falling_edge_outside_the_period_fails(fall):
+    with pytest.raises(MeasurementError, match="stays high"):
+        reading(dict(values(), c25v600_fall1=fall), 25, 0.60, 27.0)
 
 
 def test_reading_of_another_instance_fails():
@@ -61,7 +68,7 @@ def test_swapped_levels_fail():
 
 @pytest.mark.parametrize("low, high, gap", [(0.03, 0.59, 5.0), (0.006, 0.54, 10.0), (-0.01, 0.61, 0.0)])
 def test_rail_gap_takes_the_worse_rail(low, high, gap):
-    point = Reading(0, 0.60, 27.0, 1e-5, low, high, 0.1, 0.5)
+    point = Reading(0, 0.60, 27.0, 1e-5, low, high, 0.1, 0.5, 5e-6)
     assert point.rail_gap_pct == pytest.approx(gap)
 
 
