@@ -141,6 +141,25 @@ The planted fault `dac_trim45_swapped` (`tests/faults/dac_trim45_swapped.patch`)
 with trim4 and trim5 swapped, in the netlist and the layout alike, so LVS still passes; the model's
 64-code sweep in `model_agree` catches it in the row monotonic.
 
+## Recalibration engine
+
+`rtl/kusnap_cal.sv` runs the production procedure in the radio's 1.8 V domain on the crystal clock: it
+counts CLK edges over 2 000 000 cycles of a 32 MHz crystal (2000 edges at 32.0 kHz) at codes 0 and 63,
+interpolates on the period equation in integer arithmetic, reads the neighbour across the target and
+writes only an accepted code into the trim latch bank (`rtl/kusnap_trim_latch.sv`), which holds TRIM on
+the 0.60 V always-on rail. `busy` is high from the first probe until the latched code is back on TRIM,
+and the radio reloads its wake-up counter from crystal time when it falls. The rules, ports and the
+latch bank are described in `doc/recalibration.rst`.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| cal_bench | failed checks of the bench around the model (Verilator) | 0 | 0 |
+| cal_reset | outputs still unknown after reset (Icarus) | 0 | 0 |
+
+The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset --corner tt`. The planted fault
+`cal_probe_left_on_trim` leaves the probe code on TRIM after a failed calibration, and `cal_bench` catches
+it.
+
 ## Results
 
 Every figure below comes from one `signoff run signoff/kusnap.toml` of this design (report in
@@ -237,9 +256,7 @@ every crossing, and the charging current's change along the ramp misses 5 % with
 ## Open items
 
 Every row that is not met, and every part of the specification not built yet, stands in
-`signoff/pending` with its best figure and reason; CI prints that list. Not built yet: the recalibration
-engine (rows cal_bench, cal_reset, cal_flow and the retention and busy rules of `doc/recalibration.rst`)
-and the logic fault. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
+`signoff/pending` with its best figure and reason; CI prints that list. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
 first landing in `doc/design_review.rst`, and the attempts on rows still missed in `doc/attempts/`.
 
 ## Use
