@@ -24,6 +24,7 @@ MODEL_SOURCES := model/kusnap_model.sv model/tb_sweep.sv
 model: build/model/kusnap_sweep build/cal_bench/kusnap_cal_bench
 
 build/model/kusnap_sweep: $(MODEL_SOURCES) | deps
+	mkdir -p build/model
 	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_sweep $(MODEL_SOURCES) \
 		--Mdir build/model -o kusnap_sweep
 
