@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots run test signoff dac crossings cal-reset cal-lint cal-sanity
+.PHONY: deps layout layout-plots run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -54,3 +54,7 @@ cal-sanity:
 	iverilog -g2012 -o build/rtl/tb_cal_sanity $(CAL_RTL) rtl/tb_cal_sanity.sv
 	vvp -n build/rtl/tb_cal_sanity | tee build/rtl/tb_cal_sanity.log
 	grep -q '^sanity_errors = 0$$' build/rtl/tb_cal_sanity.log
+
+# engine alone through the kit's stock flow on sky130hd; the latch bank is on the 0.60 V rail
+cal-flow:
+	$(PYTHON) flow/cal_flow.py
