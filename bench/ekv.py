@@ -123,6 +123,7 @@ def main():
         i0 = {name: device.i0 for name, device in devices.items()}
         print(f"ln_lambda = {weak_inversion.log_lambda(i0['m2'], i0['m1'], i0['m6'], i0['m5']):.4f}")
 
+        trip_points = []
         for vdd in SUPPLIES:
             tag = supply_tag(vdd)
             high_to_low, low_to_high = trips(setup.folder, "ekv", vdd)
@@ -139,6 +140,12 @@ def main():
             print(f"vn_lh_mv_{tag} = {low_to_high.n * 1e3:.2f}")
             print(f"vhl_err_mv = {abs(vhl_pred - high_to_low.input) * 1e3:.2f}")
             print(f"vlh_err_mv = {abs(vlh_pred - low_to_high.input) * 1e3:.2f}")
+            trip_points.append((vhl_pred, high_to_low.input, vlh_pred, low_to_high.input))
+
+        # the same trips again under one name each, in supply order, for the datasheet
+        for index, name in enumerate(("vhl_predicted_mv", "vhl_simulated_mv", "vlh_predicted_mv", "vlh_simulated_mv")):
+            for point in trip_points:
+                print(f"{name} = {point[index] * 1e3:.2f}")
 
         # the window's temperature coefficient beside that of phi, at 0.60 V
         window, kelvin = {}, {}

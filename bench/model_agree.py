@@ -16,6 +16,8 @@ def main():
         setup = spice.Setup.from_environment()
         insertion = model_blocks.measure(setup, backend.INSERTION_TEMP, backend.INSERTION_VDD)
         periods = model.sweep(insertion.plusargs(), folder=setup.folder)
+        for code in sorted(periods):
+            print(f"f_sweep_khz = {1e-3 / periods[code]:.4f}")
         own = (setup.temp, setup.vdd) == (backend.INSERTION_TEMP, backend.INSERTION_VDD)
         running = insertion if own else model_blocks.measure(setup)
         here = periods if own else model.sweep(running.plusargs(), folder=setup.folder)

@@ -35,7 +35,7 @@ cl63 clk63 0 20f
 .control
 alterparam rtemp = $temp
 reset
-save v(vdd) v(en0) v(en63) v(clk0) v(clk63)
+save v(vdd) v(en0) v(en63) v(clk0) v(clk63) v(xdut0.vc)
 tran 50n 1.67m 0 50n
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 
@@ -46,6 +46,36 @@ let t_first_us = 1e6 * end0
 print t_first_us
 let t_first_us = 1e6 * end63
 print t_first_us
+
+* code 0 for the datasheet: vc every 4 us to 240 us, and the times at which clk crosses half the
+* supply. signoff keeps one of equal values printed under a name, so clk at its rail can't be sampled.
+let wave_step = 4e-6
+let wave_index = 1
+while wave_index <= 60
+  let wave_at = wave_index * wave_step
+  meas tran wave_vc find v(xdut0.vc) at=$&wave_at
+  let wave_time_us = 1e6 * wave_at
+  let wave_vc_mv = 1e3 * wave_vc
+  print wave_time_us wave_vc_mv
+  let wave_index = wave_index + 1
+end
+let wave_clk = v(clk0)
+let wave_last = length(time) - 1
+let wave_index = 1
+while wave_index <= wave_last
+  if time[wave_index] > 60 * wave_step
+    break
+  end
+  let wave_before = wave_clk[wave_index - 1] - half
+  let wave_after = wave_clk[wave_index] - half
+  if wave_before * wave_after < 0
+    let wave_t0 = time[wave_index - 1]
+    let wave_t1 = time[wave_index]
+    let clk_edge_us = 1e6 * (wave_t0 + (wave_t1 - wave_t0) * wave_before / (wave_before - wave_after))
+    print clk_edge_us
+  end
+  let wave_index = wave_index + 1
+end
 
 * restart: time from the en edge at the pin
 meas tran on0 when v(en0)=$&half rise=1 td=1m

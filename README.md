@@ -188,6 +188,7 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 | ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 13.3 to 21.4 | 4.2 to 7.4 | 38.3 to 53.6 |
 | ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 29.4 to 35.0 | 23.3 to 27.8 | 50.6 to 73.5 |
 | ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −2381 | −1975 | −3211 |
+| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 22.2 and 477 | 19.6 and 412 | 25.9 and 692 |
 | rtc | resistor at 70 °C and at 0 °C over 25 °C (p), resistor alone | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
 Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slow and fast the figure
@@ -197,9 +198,53 @@ the charging current falls (`doc/attempts/drift.md`). The window falls with temp
 the opposite of the thermal voltage, because ln Λ of the trigger's sizing is negative (−1.7 at tt); the
 specification's intent that it scale with φ is listed in `signoff/pending`.
 
-![Drift over supply and temperature at each corner](doc/plots/drift.png)
+### Datasheet curves
 
-The plot is written by `python3 doc/plots/drift.py` from the drift runs of the same sign-off run.
+The curves are written by `python3 doc/plots/datasheet.py VALUES` from the `spec/values.csv` of a run.
+Their figures are recorded by stretch rows without bounds, each value in the order the bench prints it.
+The script fails, and replaces no picture, when a row it needs is missing, has the wrong number of
+values or holds a value that is not a number. The pictures below come from `signoff sim
+signoff/kusnap.toml model_agree drift ekv startup jitter --corner tt,slow,fast` (extracted core).
+
+| Picture | Rows | Bench |
+|---|---|---|
+| `frequency_code.png` | frequency_sweep: 64 codes at each corner | model_agree, the model's sweep at 27 °C, 0.60 V |
+| `drift.png` | drift: 0, 27 and 70 °C, each at 0.57, 0.60 and 0.63 V | drift |
+| `startup.png` | startup_wave_time, startup_wave_vc (every 4 µs to 240 µs) and startup_clk_edges, at tt | startup, code 0 |
+| `thresholds.png` | vhl_predicted, vhl_simulated, vlh_predicted, vlh_simulated: 0.50 to 0.65 V | ekv |
+
+signoff keeps one of several equal values printed under one name in a run, so clk is recorded by the
+times at which it crosses half the supply, and the script draws it between 0 and 600 mV. The drift
+row holds nine distinct values at each corner, and the script refuses any other count.
+
+![Frequency against code](doc/plots/frequency_code.png)
+![Drift over supply and temperature at each corner](doc/plots/drift.png)
+![Start-up at tt, code 0](doc/plots/startup.png)
+![Trigger thresholds against supply](doc/plots/thresholds.png)
+
+### Period jitter
+
+ngspice has no periodic noise analysis, and its devices make no noise in a transient, so the period
+jitter is estimated by `bench/jitter.py` (rows period_jitter and period_jitter_relative). The trigger,
+its buffer and the flop load, as in the trips testbench, are biased 2 mV short of each static trip on
+the branch that leads to it. `.noise` gives the output noise on the trigger output from 1 kHz to 1 GHz,
+which the trigger's own roll-off limits, and the output noise over the gain at 1 kHz is the
+input-referred noise at that trip. Each trip's timing error is that noise over the slope of vc there,
+which is the code 0 charging current at VHL or discharging current at VLH (reference, DAC and ramp with
+vc held at the trip) over Ct. Ct is read from a 1 kHz ac run on the ramp's vc node with its sources
+off, so it includes the switches and the source node. The two trips are taken as independent and added
+in quadrature, and the ppm figure is taken against the period equation without delays, which reads
+46.6 µs at tt against the 44.5 µs of bracket.
+
+| Corner | Noise at VHL and VLH (µV rms) | Ich and Idis (nA) | Ct (pF) | Jitter (ns rms) | Jitter (ppm) |
+|---|---|---|---|---|---|
+| tt | 153 and 117 | 9.72 and 10.10 | 1.134 | 22.2 | 477 |
+| slow | 127 and 108 | 10.64 and 10.93 | 1.266 | 19.6 | 412 |
+| fast | 205 and 151 | 9.95 and 9.98 | 1.014 | 25.9 | 692 |
+
+At tt, a bias 1, 5 or 10 mV short of the trips gives 152, 176 and 208 µV at VHL and 121, 108 and 103 µV
+at VLH. Starting the noise band at 100 Hz or 10 kHz moves both by about 1 %, so flicker noise is not the
+main part.
 
 ### Mismatch
 
@@ -255,6 +300,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make layout` | draws the core into `build/layout/` (the sign-off configurations read it) |
 | `make model` | builds the behavioural model's 64-code sweep into `build/model/` (the model testbenches run it) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
+| `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |
 
