@@ -2,11 +2,12 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots model run test signoff dac crossings
+.PHONY: deps layout layout-plots model run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v verilator >/dev/null || { apt-get update -qq && apt-get install -y -qq verilator; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed: the project's sign-off command is needed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -20,12 +21,20 @@ layout-plots: deps
 # the behavioural model's 64-code sweep, which the model testbenches run
 MODEL_SOURCES := model/kusnap_model.sv model/tb_sweep.sv
 
-model: build/model/kusnap_sweep
+model: build/model/kusnap_sweep build/cal_bench/kusnap_cal_bench
 
 build/model/kusnap_sweep: $(MODEL_SOURCES) | deps
 	mkdir -p build/model
 	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_sweep $(MODEL_SOURCES) \
 		--Mdir build/model -o kusnap_sweep
+
+# the recalibration engine and its latch bank around the model, for the cal_bench testbench
+CAL_BENCH_SOURCES := model/kusnap_model.sv rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv rtl/tb_cal_bench.sv
+
+build/cal_bench/kusnap_cal_bench: $(CAL_BENCH_SOURCES) | deps
+	mkdir -p build/cal_bench
+	verilator --binary -Wno-lint -Wno-style -Wno-ZERODLY -Wno-WAITCONST --top-module tb_cal_bench \
+		$(CAL_BENCH_SOURCES) --Mdir build/cal_bench -o kusnap_cal_bench
 
 run: layout
 	signoff sim $(CONFIG) clock power --corner tt -j $(JOBS) --out build/signoff/run
@@ -49,3 +58,23 @@ crossings: layout
 		-j $(JOBS) --out build/crossings > crossings/last_run.txt; echo "signoff sim exit $$?" >> crossings/last_run.txt
 	cat crossings/last_run.txt
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings_table.rst
+
+# recalibration engine: reset test and sanity bench in Icarus, lint in Verilator
+CAL_RTL := rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv
+
+cal-reset:
+	rtl/cal_reset.sh build/rtl
+
+cal-lint:
+	verilator --lint-only -Wall rtl/kusnap_cal.sv
+	verilator --lint-only -Wall rtl/kusnap_trim_latch.sv
+
+cal-sanity:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_cal_sanity $(CAL_RTL) rtl/tb_cal_sanity.sv
+	vvp -n build/rtl/tb_cal_sanity | tee build/rtl/tb_cal_sanity.log
+	grep -q '^sanity_errors = 0$$' build/rtl/tb_cal_sanity.log
+
+# engine alone through the kit's stock flow on sky130hd; the latch bank is on the 0.60 V rail
+cal-flow:
+	$(PYTHON) flow/cal_flow.py
