@@ -95,6 +95,7 @@ def main():
     corners = {"slow": liberty / "sky130_fd_sc_hd__ss_100C_1v60.lib",
                "fast": liberty / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
     slacks = {}
+    slacks_partial = {}
     for corner, lib in corners.items():
         if not lib.is_file():
             raise FlowError(f"Liberty missing: {lib}")
@@ -105,6 +106,10 @@ def main():
         text = log.read_text(errors="replace")
         if not re.search(r"^unannotated_loaded_drivers = 0$", text, re.MULTILINE):
             raise FlowError(f"loaded nets without parasitics, or no annotation check, in {log}")
+        partial = re.findall(r"^partially_annotated_pins = (\d+)$", text, re.MULTILINE)
+        if len(partial) != 1:
+            raise FlowError(f"no count of partially annotated nets in {log}")
+        slacks_partial[corner] = int(partial[0])
         for check in ("setup", "hold"):
             found = re.findall(rf"^{check}_ns = (\S+)$", text, re.MULTILINE)
             if len(found) != 1:
@@ -121,6 +126,7 @@ def main():
     for name, value in slacks.items():
         print(f"{name} = {value:.4f}")
     print(f"slack_ns = {min(slacks.values()):.4f}")
+    print(f"partially_annotated_pins = {max(slacks_partial.values())}")
     print(f"cell_count = {int(cells)}")
     print(f"cell_area_um2 = {area:.1f}")
     print(f"wall_time_s = {time.monotonic() - started:.0f}")

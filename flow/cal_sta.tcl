@@ -15,6 +15,14 @@ sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
 puts $annotation
+# a driver whose net the spef holds but misses one pin of is counted apart: its wire is extracted
+set partial_at [string first "partially unannotated" $annotation]
+set partial 0
+if {$partial_at >= 0} {
+  set partial [llength [regexp -all -inline {\S+/\S+} [string range $annotation $partial_at end]]]
+  set annotation [string range $annotation 0 $partial_at]
+}
+puts "partially_annotated_pins = $partial"
 set missing 0
 foreach name [regexp -all -inline {\S+/\S+} $annotation] {
   set net [get_nets -quiet -of_objects [get_pins -quiet $name]]

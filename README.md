@@ -155,8 +155,11 @@ latch bank are described in `doc/recalibration.rst`.
 |---|---|---|---|
 | cal_bench | failed checks of the bench around the model (Verilator) | 0 | 0 |
 | cal_reset | outputs still unknown after reset (Icarus) | 0 | 0 |
+| cal_routed | violations left after routing in the stock sky130hd flow | 0 | 0 |
+| cal_slack | worst setup and hold slack, ss and ff Liberty alone, 5 % derate (ns) | at least 0 | 0.13 (hold at ff) |
 
-The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset --corner tt`. The planted fault
+The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset --corner tt` and, for the
+flow, from `signoff sim signoff/kusnap.toml cal_flow` (11 566 cells, 77 944 µm²; `flow/cal_flow.py`). The planted fault
 `cal_probe_left_on_trim` leaves the probe code on TRIM after a failed calibration, and `cal_bench` catches
 it.
 
@@ -300,8 +303,8 @@ every crossing, and the charging current's change along the ramp misses 5 % with
 
 ## Open items
 
-Every row that is not met, and every part of the specification not built yet, stands in
-`signoff/pending` with its best figure and reason; CI prints that list. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
+The datasheet is `doc/datasheet.rst`. Every row that is not met stands in `signoff/pending` with its best
+figure and reason; CI prints that list. Design failures met so far are in `doc/failures.md`, the review of the plan and of the
 first landing in `doc/design_review.rst`, and the attempts on rows still missed in `doc/attempts/`.
 
 ## Use
@@ -318,6 +321,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make model` | builds the behavioural model's 64-code sweep into `build/model/` (the model testbenches run it) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
+| `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 20 minutes) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |
 

@@ -237,3 +237,13 @@ period was read across the switch to the code-63 current. Each phase is now size
 more than the DAC at code 63 at 0.57 V and 0 °C, because the units lose saturation as their drain line
 drops with the current, while the transistors still rise 0.98 % at that carry (dac_steps). The model now
 takes a compression term from the code-63 reading, and its smallest nominal step at slow is 0.70 %.
+
+## Recalibration engine
+
+**A fast part failed its trim midway between two codes.** The production procedure kept a code only
+within half of the period equation's local step from the target. In ``cal_bench`` a fast part at 27 °C
+(the typical model with its currents scaled by 1.23) read code 8 at 301 Hz below 32.0 kHz against half
+of a 591 Hz step, because its real step there was 2 % larger than the equation's, so the target fell
+just past the middle. The nearer of two bracketing codes always lies within half of their measured step,
+so the limit is now 0.75 of the equation's step in the procedure and in the engine, and the part keeps
+code 9 in the engine and 8 in the procedure (a tie within two counts, which ``cal_bench`` accepts).
