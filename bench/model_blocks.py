@@ -136,10 +136,6 @@ def pwl(points):
     return " ".join(f"{time:g}u {value:g}" for time, value in points)
 
 
-def code_of(group):
-    return 0 if group == "base" else 1 << int(group[1:])
-
-
 def trips(setup, temp, vdd, name="model_trips"):
     body = TRIPS.format(vdd=f"{vdd:g}", ramp=f"{TRIANGLE_MS:g}", twice=f"{2 * TRIANGLE_MS:g}", half=f"{vdd / 2:g}")
     values = spice.run(setup, name, body, required=("vlh", "vhl"), temp=temp, vdd=vdd)

@@ -21,6 +21,8 @@ module kusnap_model (
     real ich_lo[GROUPS], ich_hi[GROUPS], idis_lo[GROUPS], idis_hi[GROUPS];
     real kappa_ich_lo, kappa_ich_hi, kappa_idis_lo, kappa_idis_hi;
     real vc;
+    real charge0, charge63, discharge0, discharge63;
+    logic loaded = 1'b0;
 
     function automatic real plusarg(input string name);
         real value;
@@ -63,6 +65,13 @@ module kusnap_model (
             idis_hi[group] = units(plusarg({"idis_hi_", group_name(group)}), kappa_idis_hi);
         end
         if (!(ct > 0.0 && vlh < vhl)) $fatal(1, "kusnap_model: ct %g F, vlh %g V, vhl %g V", ct, vlh, vhl);
+
+        // mean currents at the end codes, between which the delays, steps and shared charges are drawn
+        charge0 = (code_current(ich_lo, kappa_ich_lo, 6'd0) + code_current(ich_hi, kappa_ich_hi, 6'd0)) / 2.0;
+        charge63 = (code_current(ich_lo, kappa_ich_lo, 6'd63) + code_current(ich_hi, kappa_ich_hi, 6'd63)) / 2.0;
+        discharge0 = (code_current(idis_lo, kappa_idis_lo, 6'd0) + code_current(idis_hi, kappa_idis_hi, 6'd0)) / 2.0;
+        discharge63 = (code_current(idis_lo, kappa_idis_lo, 6'd63) + code_current(idis_hi, kappa_idis_hi, 6'd63)) / 2.0;
+        loaded = 1'b1;
     end
 
     // The current falls short of the sum of its groups as it grows: I = base + X - kappa X^2, where X sums
@@ -108,18 +117,15 @@ module kusnap_model (
     endfunction
 
     real charge_lo, charge_hi, discharge_lo, discharge_hi, td, slope_current;
-    real charge0, charge63, discharge0, discharge63;
 
     always begin
         clk = 1'b0;
         vc = 0.0;
-        wait (en);
+        wait (en && loaded);
         while (en) begin
             // share the source node's charge, charge to vhl, then on at the current at vhl until clk rises
             charge_lo = code_current(ich_lo, kappa_ich_lo, trim);
             charge_hi = code_current(ich_hi, kappa_ich_hi, trim);
-            charge0 = (code_current(ich_lo, kappa_ich_lo, 6'd0) + code_current(ich_hi, kappa_ich_hi, 6'd0)) / 2.0;
-            charge63 = (code_current(ich_lo, kappa_ich_lo, 6'd63) + code_current(ich_hi, kappa_ich_hi, 6'd63)) / 2.0;
             slope_current = (charge_lo + charge_hi) / 2.0;
             vc += between(q_ch0, q_ch63, slope_current, charge0, charge63) / ct;
             td = delay(td_rise0, td_rise63, slope_current, charge0, charge63);
@@ -130,8 +136,6 @@ module kusnap_model (
             // share the sink node's charge, discharge to vlh, then on at the current at vlh until clk falls
             discharge_lo = code_current(idis_lo, kappa_idis_lo, trim);
             discharge_hi = code_current(idis_hi, kappa_idis_hi, trim);
-            discharge0 = (code_current(idis_lo, kappa_idis_lo, 6'd0) + code_current(idis_hi, kappa_idis_hi, 6'd0)) / 2.0;
-            discharge63 = (code_current(idis_lo, kappa_idis_lo, 6'd63) + code_current(idis_hi, kappa_idis_hi, 6'd63)) / 2.0;
             slope_current = (discharge_lo + discharge_hi) / 2.0;
             vc -= between(q_dis0, q_dis63, slope_current, discharge0, discharge63) / ct;
             td = delay(td_fall0, td_fall63, slope_current, discharge0, discharge63);
