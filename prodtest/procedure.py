@@ -8,13 +8,15 @@ LAST_CODE = 63
 RATIO_RANGE = (2.0, 2.5)
 BASE_UNITS = 44
 
-# the step measured between the two codes read near the target, against the period equation's
+# the step measured between the two codes that bracket the target, against the period equation's
 STEP_RANGE = (0.5, 2.0)
 
-# the kept code's distance from the target, in the period equation's local step. The nearer of two
-# bracketing codes lies within half of their measured step, and a healthy part's step exceeds the
-# equation's by a few per cent, so half of the equation's step failed parts whose target fell midway.
-KEPT_RANGE = 0.75
+# codes read beyond the interpolated one, walking toward the target, before the part fails. A part whose
+# base or delay share departs from the equation lands up to two codes off.
+MAX_STEPS = 3
+
+# the kept code's measured error, the trimmed_frequency row
+KEPT_PCT = 1.5
 
 
 class TrimError(Exception):
@@ -61,12 +63,14 @@ def period_equation(period_first, period_last):
 
 
 def trim(measure_period, target_hz=32000.0):
-    """Measure codes 0 and 63, interpolate, measure the neighbour across the target, and keep the nearer code.
+    """Measure codes 0 and 63, interpolate, walk toward the target until two codes bracket it, and keep the
+    nearer of the two.
 
     The interpolation follows the period equation through the end codes (period_equation), which holds the
-    trigger's delays as well as the ramp. The two codes read near the target must bracket it, the step
-    between them must lie within STEP_RANGE of the step that the same equation predicts there, and the kept
-    code must lie within KEPT_RANGE of the equation's local step at that code.
+    trigger's delays as well as the ramp. The walk reads at most MAX_STEPS codes beyond the interpolated
+    one, and every reading must move toward the target. The step between the bracketing codes must lie
+    within STEP_RANGE of the step that the same equation predicts there, and the kept code's measured error
+    must lie within KEPT_PCT.
     """
     readings = {}
 
@@ -94,30 +98,36 @@ def trim(measure_period, target_hz=32000.0):
 
     exact = a / (1.0 / target_hz - b) - BASE_UNITS
     code = min(LAST_CODE, max(FIRST_CODE, round(exact)))
-    middle = read(code)
+    hertz = read(code)
+    if hertz == target_hz:
+        return TrimResult(code, hertz, target_hz, dict(readings))
 
-    if middle == target_hz:
-        return TrimResult(code, middle, target_hz, dict(readings))
-
-    # neighbour across the target, always inside the range because the end codes bracket the target
-    neighbour = code + (1 if middle < target_hz else -1)
-    other = read(neighbour)
-    below, above = sorted((middle, other))
-    if not below <= target_hz <= above:
-        raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, "
-                        f"which do not bracket {target_hz:.1f} Hz")
+    # walk toward the target; the end codes bracket it, so the walk never leaves the range
+    direction = 1 if hertz < target_hz else -1
+    for _ in range(MAX_STEPS):
+        neighbour = code + direction
+        other = read(neighbour)
+        if (other - hertz) * direction <= 0:
+            raise TrimError(f"codes {code} and {neighbour} read {hertz:.1f} and {other:.1f} Hz, "
+                            f"which do not rise with the code")
+        if (other - target_hz) * direction >= 0:
+            break
+        code, hertz = neighbour, other
+    else:
+        raise TrimError(f"{MAX_STEPS} codes beyond the interpolated one, code {code} still reads "
+                        f"{hertz:.1f} Hz, short of {target_hz:.1f} Hz")
 
     # a reading garbled by a factor of two can still bracket the target, but not with the right step
-    measured_step = above - below
+    measured_step = abs(other - hertz)
     predicted_step = abs(predicted_hz(neighbour) - predicted_hz(code))
     if not STEP_RANGE[0] * predicted_step <= measured_step <= STEP_RANGE[1] * predicted_step:
-        raise TrimError(f"codes {code} and {neighbour} read {middle:.1f} and {other:.1f} Hz, a step of "
+        raise TrimError(f"codes {code} and {neighbour} read {hertz:.1f} and {other:.1f} Hz, a step of "
                         f"{measured_step:.1f} Hz against {predicted_step:.1f} Hz from the period equation")
 
-    # nearer code, within KEPT_RANGE of the step that the period equation predicts there
-    kept, kept_hz = min((code, middle), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
-    step = predicted_hz(kept + 1) - predicted_hz(kept)
-    if abs(kept_hz - target_hz) > KEPT_RANGE * step:
-        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, more than {KEPT_RANGE} of a local step "
-                        f"({step:.1f} Hz) from {target_hz:.1f} Hz")
+    # nearer code, the one read first on a tie, within KEPT_PCT of the target
+    kept, kept_hz = min((code, hertz), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
+    error_pct = 100.0 * (kept_hz / target_hz - 1.0)
+    if abs(error_pct) > KEPT_PCT:
+        raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, {error_pct:+.2f} % from {target_hz:.1f} Hz, "
+                        f"outside {KEPT_PCT} %")
     return TrimResult(kept, kept_hz, target_hz, dict(readings))

@@ -123,6 +123,69 @@ def test_other_target():
     assert abs(result.error_pct) < 1.04
 
 
+# typical readings from code 0 to 63, with codes 23 to 26 rising at 400 Hz a code from 31.0 kHz, so the
+# interpolated code 23 lies three codes below the target
+def flat_table(changes=None):
+    table = periods("typical_periods")
+    readings = {23: 31000.0, 24: 31400.0, 25: 31800.0, 26: 32150.0}
+    readings.update(changes or {})
+    table.update({code: 1 / hertz for code, hertz in readings.items()})
+    return table
+
+
+def test_walk_of_three_codes_keeps_the_nearer_code():
+    reader = Reader(flat_table())
+    result = trim(reader)
+    assert reader.asked == [0, 63, 23, 24, 25, 26]
+    assert result.code == 26
+    assert result.error_pct == pytest.approx(100 * (32150.0 / 32000.0 - 1), rel=1e-9)
+
+
+def test_walk_down_keeps_the_nearer_code():
+    # the mirror image: codes 23 down to 20 fall at 400 Hz a code from 33.0 kHz
+    table = periods("typical_periods")
+    table.update({23: 1 / 33000.0, 22: 1 / 32600.0, 21: 1 / 32200.0, 20: 1 / 31850.0})
+    reader = Reader(table)
+    result = trim(reader)
+    assert reader.asked == [0, 63, 23, 22, 21, 20]
+    assert result.code == 20
+
+
+def test_walk_that_needs_a_fourth_code_fails():
+    reader = Reader(flat_table({26: 31990.0}))
+    with pytest.raises(TrimError, match="3 codes beyond"):
+        trim(reader)
+    assert reader.asked == [0, 63, 23, 24, 25, 26]
+
+
+def test_walk_reading_that_falls_fails():
+    with pytest.raises(TrimError, match="do not rise"):
+        trim(Reader(flat_table({25: 31300.0})))
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_halved_or_doubled_reading_in_the_walk_fails(factor):
+    table = flat_table()
+    with pytest.raises(TrimError):
+        trim(Reader(table, {25: table[25] * factor}))
+
+
+def test_kept_code_outside_the_row_fails():
+    # near code 2 the equation's step is 2.2 %, so codes 2 and 3 can bracket 22.0 kHz with a step that
+    # passes the step check while both lie more than 1.5 % away
+    table = periods("typical_periods")
+    table.update({2: 1 / 21640.0, 3: 1 / 22380.0})
+    reader = Reader(table)
+    with pytest.raises(TrimError, match="outside 1.5 %"):
+        trim(reader, target_hz=22000.0)
+    assert reader.asked == [0, 63, 2, 3]
+
+
+def test_tie_keeps_the_code_read_first():
+    reader = Reader(flat_table({26: 32200.0}))
+    assert trim(reader).code == 25
+
+
 # (part, interpolated code, its neighbour, kept code) with the true readings
 NEAR_TARGET = [
     ("typical_periods", 23, 24, 23),
@@ -165,3 +228,41 @@ def test_step_off_by_less_than_two_is_accepted(factor):
     step_hz = (1 / table[24] - 1 / table[23]) * factor
     result = trim(Reader(table, {24: 1 / (1 / table[23] + step_hz)}))
     assert result.code == 23
+
+
+# Synthetic parts T(code) = A / (base + code) + D across the base (40 to 52 units) and the delay share
+# D of the 31.25 us target period (0 to 30 %), with f(0) in 1 kHz steps. Only parts that can be trimmed
+# are kept: f(63)/f(0) within 2.0 to 2.5 and 32.0 kHz within f(0) to f(63). A miss of the procedure is
+# printed and listed in SWEEP_MISSES, and a miss that is not listed fails.
+SWEEP_MISSES = set()
+
+
+def synthetic_parts():
+    for base in range(40, 53):
+        for share_pct in range(0, 31, 5):
+            for first_hz in range(14000, 32001, 1000):
+                delay = share_pct / 100 / 32000.0
+                period_first = 1.0 / first_hz
+                if period_first <= delay:
+                    continue
+                a = (period_first - delay) * base
+                table = {code: a / (base + code) + delay for code in range(64)}
+                if 2.0 <= table[0] / table[63] <= 2.5 and table[63] <= 1 / 32000.0 <= table[0]:
+                    yield (base, share_pct, first_hz), table
+
+
+def test_synthetic_parts_across_base_and_delay_share(capsys):
+    misses, errors, count = set(), [], 0
+    for part, table in synthetic_parts():
+        count += 1
+        try:
+            result = trim(Reader(table))
+        except TrimError as error:
+            misses.add(part)
+            print(f"miss: base {part[0]} units, delay share {part[1]} %, f(0) {part[2]} Hz: {error}")
+            continue
+        errors.append(abs(result.error_pct))
+        assert abs(result.error_pct) <= 1.5
+    print(f"synthetic parts: {count}, trimmed {count - len(misses)}, worst error {max(errors):.3f} %")
+    assert count > 400
+    assert misses <= SWEEP_MISSES, f"misses not listed: {sorted(misses - SWEEP_MISSES)}"
