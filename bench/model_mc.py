@@ -4,6 +4,7 @@ import sys
 
 from bench import model, model_blocks
 from prodtest import spice
+from prodtest.procedure import TrimError, trim
 
 
 def report(parameters, periods):
@@ -16,6 +17,17 @@ def report(parameters, periods):
     print(f"ct_pf = {1e12 * parameters.ct:.4f}")
     print(f"td_rise_ns = {1e9 * parameters.td_rise[0]:.2f}")
     print(f"td_fall_ns = {1e9 * parameters.td_fall[0]:.2f}")
+
+    # the production procedure on the sweep; a part that it fails counts as a miss
+    try:
+        result = trim(lambda code: periods[code])
+    except TrimError as error:
+        print(f"production trim fails: {error}")
+        print("trim_miss = 1")
+        return
+    print(f"production trim keeps code {result.code} after reading codes {sorted(result.readings)}")
+    print(f"trim_err_pct = {result.error_pct:.4f}")
+    print(f"trim_miss = {int(abs(result.error_pct) > 1.5)}")
 
 
 def main():
