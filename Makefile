@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots model run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
+.PHONY: deps layout layout-plots model run test signoff dac crossings spread cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -58,6 +58,12 @@ crossings: layout
 		-j $(JOBS) --out build/crossings > crossings/last_run.txt; echo "signoff sim exit $$?" >> crossings/last_run.txt
 	cat crossings/last_run.txt
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings_table.rst
+
+# the whole timer under mismatch at the trim insertion, 24 samples at slow and fast, once, outside CI
+spread: layout
+	signoff sim spread/kusnap_spread.toml bracket --corner slow,fast --samples 24 --at temp=27 --at vdd=0.6 \
+		-j $(JOBS) --out build/spread > spread/last_run.txt; echo "signoff sim exit $$?" >> spread/last_run.txt
+	cat spread/last_run.txt
 
 # recalibration engine: reset test and sanity bench in Icarus, lint in Verilator
 CAL_RTL := rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv

@@ -5,8 +5,10 @@ The plan was reviewed before design work began, and again later by reading the p
 specification. The first landed schematic was then read device by device and simulated at the cases of
 R3-1 to R3-8. Each finding below is kept with its failing case, its severity, the fix or the reason for
 none, and the testbench, test or run that covers it. Findings DR1 to DR10 come from the first review,
-R2-1 to R2-3 from the second and R3-1 to R3-8 from the review of the landed schematic. A part that is not
-built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, which CI prints.
+R2-1 to R2-3 from the second and R3-1 to R3-8 from the review of the landed schematic. R4-1 to R4-12
+come from a review of the design with every part of the specification built, and R5-1 to R5-9 from the
+review of the plan's answer to them. A part that is not built yet, or a figure not yet met, is covered by
+a row of ``signoff/pending``, which CI prints, and so is every finding whose fix is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +55,9 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
    * - DR5
      - A halved f(0) reading passes the slope and range checks and the procedure keeps a code 12 % off.
      - serious
-     - A result is kept only when the measured neighbours bracket 32.0 kHz and the kept code lies
-       within 0.75 of the period equation's local step (half a step failed healthy parts whose target
-       fell midway, ``doc/recalibration.rst``); f(63)/f(0) outside 2.0 to 2.5 fails.
+     - A result is kept only when two adjacent codes read bracket 32.0 kHz, their step lies within half
+       to twice the period equation's step, and the kept code reads within ±1.5 % of 32.0 kHz (see
+       R5-7); f(63)/f(0) outside 2.0 to 2.5 fails.
      - ``tests/test_procedure.py`` (halved and doubled readings at each end and in the middle,
        garbled readings); ``trim``.
    * - DR6
@@ -181,7 +183,9 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
        the base fell from 48 to 44 units to widen the trim range. σ(f) is now 4.3 to 5.1 % against the
        plan's 4 %, and is listed in ``signoff/pending`` with its figures.
      - rows ``bracket_code0_spread`` and ``bracket_code63_spread`` (``bracket``, 24 samples at slow and
-       fast, 27 °C, 0.60 V) until the model carries the locked mismatch rows.
+       fast, 27 °C, 0.60 V), run by ``make spread`` outside CI with the result in
+       ``spread/last_run.txt``; in CI the model carries the mismatch rows (``bracket_code0_mismatch``,
+       ``bracket_code63_mismatch`` and ``model_trim_yield`` on ``model_mc``).
    * - R3-8
      - The hysteresis falls with temperature (about −2400 ppm/K at tt) while φ rises 3300 ppm/K,
        although the specification sizes it to scale with thermal voltage.
@@ -189,3 +193,156 @@ built yet, or a figure not yet met, is covered by a row of ``signoff/pending``, 
      - Not fixed here. The window's temperature coefficient is printed beside φ's, and the technique is
        listed in ``signoff/pending``. It is taken up with drift.
      - ``ekv`` prints ``tc_window_ppm`` and ``tc_phi_ppm`` at every corner; ``signoff/pending``.
+   * - R4-1
+     - The 1.8 V domain's reset fell while ``cal_write`` was high and ``domain_on`` still high: the latch
+       was transparent as the asynchronous reset cleared ``cal_code``, and TRIM ended at code 0 (Icarus,
+       old code 25, written 63). The earlier tests dropped ``domain_on`` and ``rst_n`` in the same time
+       step, which only followed the simulator's event order.
+     - serious
+     - The write is timed in microseconds (R5-1), ``cal_code`` is held from before ``cal_write`` rises
+       until after ``cal_override`` falls, and the integrating radio must drop ``domain_on`` 4 µs ahead of
+       ``rst_n`` (``doc/recalibration.rst``).
+     - ``cal_reset`` (``rtl/tb_cal_reset.sv``): reset and domain-off at every phase of a write, in
+       separate time steps, each ending with TRIM at the old or the new code.
+   * - R4-2
+     - The out-of-range clamp accepted any f(0) above the target, so every count doubled (a
+       double-counting level shifter) ended done, out_of_range and code 0, where the production
+       procedure failed the same readings.
+     - serious
+     - The engine counts the code already on TRIM first and fails unless that count lies within ±12 % of
+       the target (R5-4). The clamp with its flag stays for normal parts out of range (DR6).
+     - ``cal_bench`` cases with doubled and halved counts on slow and fast parts.
+   * - R4-3
+     - A part with f(63)/f(0) inside 2.0 to 2.5 whose base reads 40 or 48 to 52 units, or whose delay
+       share differs from the equation's, interpolated two codes from the target, the two codes read did
+       not bracket 32.0 kHz and the part failed (13 of 93 in a synthetic sweep).
+     - moderate
+     - The procedure and the engine walk toward the target one code at a time, at most three codes,
+       until two adjacent codes bracket it. Every reading is still checked for a garbled value, and each
+       walk reading must move toward the target.
+     - ``tests/test_procedure.py`` (971 synthetic parts over base 40 to 52 units, delay share 0 to 30 %,
+       f(0) 14 to 32 kHz, misses listed; none in the committed sweep); row ``model_trim_yield``
+       (``model_mc.trim_miss``, 50 samples at tt, slow and fast); ``cal_bench`` compares the engine with
+       the procedure on the same sweeps.
+   * - R4-4
+     - Power at fast (ff, 0.63 V, 70 °C, code 63) was 454 nW, with the trigger at 386 nA, the buffer's
+       off-state leakage at 164 nA and the reference at 119 nA, and no row listed it.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - ``power`` prints ``p_nw`` at every corner (row ``power_corners``); ``signoff/pending``.
+   * - R4-5
+     - Mismatch sample 36 steps down from code 31 to 32, because each DAC group runs through one switch
+       of w=1 l=0.5 whose compression eats the carry's one-unit margin.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``kusnap:spec:monotonic_mismatch``.
+     - ``monotonic_mismatch`` (``model_mc``, 50 samples); ``dac_carry_step``.
+   * - R4-6
+     - The drawn blocks cannot be integrated: pins inside the cells, no LEF or boundary, no guard rings
+       or fill-blocking marker, no end dummies on the DAC input diode, and ramp, Ct, buffer and reference
+       not drawn.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - ``signoff/pending``.
+   * - R4-7
+     - EN low for 1 µs at tt, code 63, cut CLK high to 3.8 µs and gave short periods after it, and a
+       brown-out to 0 V for 100 µs gave a first period 34 % short.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - ``signoff/pending``.
+   * - R4-8
+     - The minimum EN-low time is undefined, and short EN pulses stretch a period by 26 to 44 % or assert
+       hold late.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - ``signoff/pending``.
+   * - R4-9
+     - The model kept clk running for up to a period after ``en`` fell (a rising edge 15.8 µs after),
+       its first edge came 26 µs after ``en`` against 62 to 134 µs for the transistors at slow, and no
+       parameter set was committed.
+     - moderate
+     - ``en`` low stops clk at once. The first edge's delay is a parameter taken from the start-up
+       bench, and one generated parameter file per corner is committed in ``model/params/`` with its
+       generator. The README describes the model's use.
+     - ``tests/test_model.py`` (cases for ``en`` and the first edge).
+   * - R4-10
+     - Datasheet figures had no run behind them (clk levels, duty cycle, VLH and VHL, the flow's
+       slacks), the frequency step's "typ 1.5 %" matched no run and had no maximum, and some columns mixed
+       corners and operating points.
+     - moderate
+     - The datasheet's tables are written by a script from one run's ``spec/values.csv``. The script
+       fails when a figure that it prints has no row. Min and max are taken over the corners at the
+       stated conditions.
+     - ``tests/test_datasheet.py``.
+   * - R4-11
+     - The jitter estimate left out the charge and sink devices' own noise, which integrates on Ct over
+       each half period (about 164 µV per half period at tt, code 0, by hand).
+     - moderate
+     - The ramp devices' noise, integrated on Ct over each half period, is added to the estimate, which
+       prints each part.
+     - ``jitter`` (rows ``period_jitter`` and ``period_jitter_relative``); ``tests/test_jitter.py``.
+   * - R4-12
+     - The engine took 11 566 cells and 77 944 µm² for 13-bit counts, 4.7 times the drawn analog core.
+     - moderate
+     - Serial arithmetic over the 62.5 ms window.
+     - row ``cal_cells`` (``cal_flow.cell_count``, at most 5000).
+   * - R5-1
+     - A write timed in crystal cycles (31.25 ns) cannot flip 0.60 V latches behind a level shifter at ss,
+       0 °C, 0.57 V, and ``rst_n`` one cycle after ``domain_on`` still clears ``cal_code`` into a latch
+       that the slow gate keeps open.
+     - serious
+     - ``cal_write`` is held 4 µs, ``cal_override`` falls 4 µs after it, ``domain_on`` leads ``rst_n``
+       by 4 µs, and ``cal_code`` never changes while ``cal_write`` is high (``doc/recalibration.rst``).
+       The transistor-level bank that must prove this at slow is not built yet.
+     - ``cal_reset`` and ``cal_bench`` (RTL); the transistor-level bank is ``latch_bank_transistors`` in
+       ``signoff/pending``.
+   * - R5-2
+     - Regular-Vt buffer pfets would slow CLK edges at slow to microseconds.
+     - serious
+     - The buffer keeps its lvt devices. Power by block and CLK edge times at slow are not printed yet,
+       and are listed in ``signoff/pending``.
+     - ``power`` prints CLK rise and fall times; ``signoff/pending``.
+   * - R5-3
+     - The extracted reference holds the plain res_xhigh_po, whose temperature coefficient ngspice drops,
+       so drift on the extracted macro reads wrong at 0 and 70 °C while the resistor rows pass on the
+       wrapper.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending``.
+     - ``signoff/pending``.
+   * - R5-4
+     - A doubled count on a slow part (16.2 kHz at 0 °C, 0.57 V) read just above the target and was
+       clamped, below 16 kHz every check scaled with the doubling, and a halved count on a fast part
+       converged on a code near 64 kHz.
+     - serious
+     - The first count, of the code already on TRIM, must lie within ±12 % of the target (±1.5 % trim,
+       ±10 % drift), and the sleep-clock synchroniser is debounced. A uniform scale of every reading by
+       1.3 cannot be told from a real part by any check (``doc/recalibration.rst``).
+     - ``cal_bench`` cases with doubled and halved counts at slow and fast parts.
+   * - R5-5
+     - Drift over mismatch samples and the mode cases would take CI far past 30 minutes.
+     - serious
+     - Sweeps that no locked row needs run as ``make`` targets with recorded results (``make
+       crossings``, ``make spread``). ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` output.
+   * - R5-6
+     - At fast the reference, bias diodes and ramp draw 171 nA (108 nW), so 300 nW needs the trigger 21 %
+       lower.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` with R4-4.
+     - ``power_corners``; ``signoff/pending``.
+   * - R5-7
+     - The kept-code rule of 0.75 of the fitted local step rejected exactly the parts whose real step
+       differs from the fit, which the walk is meant to rescue.
+     - minor
+     - The kept code is accepted on its measured error within ±1.5 %, with the step check kept.
+     - ``tests/test_procedure.py``; row ``model_trim_yield``.
+   * - R5-8
+     - An EN fall 1 µs into a high phase makes a 1 µs high time, against the restart rule's 40 %.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` with R4-7 and R4-8.
+     - ``signoff/pending``.
+   * - R5-9
+     - Switches sized with their current put about 133 fF on trim5, and the 1.8 V output's level shifter
+       loads CLK.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` with R4-6.
+     - ``signoff/pending``.

@@ -44,10 +44,15 @@ The top subcircuit is `kusnap` in `ip/kusnap.spice`.
 
 The period is T = Ct·ΔV·(1/Ich + 1/Idis) plus the trigger and buffer delays, each counted twice, with
 Ich and Idis proportional to 44 + code. The production procedure (`prodtest/procedure.py`) measures
-codes 0 and 63, interpolates on that period equation, measures the neighbour across 32.0 kHz and keeps
-the nearer code. It fails on a reversed slope, a ratio f(63)/f(0) outside 2.0 to 2.5, a target outside
-the range, a garbled reading, neighbours that do not bracket 32.0 kHz, or a step between them outside
-half to twice the step of the period equation. Its ngspice back end (`prodtest/backend.py`) is the trim
+codes 0 and 63, interpolates on that period equation and measures the code it finds. It then walks one
+code at a time toward 32.0 kHz, at most three codes, until two adjacent codes bracket the target, and
+keeps the nearer of the two. The part passes when the kept code reads within ±1.5 % of 32.0 kHz. It fails
+on a reversed slope, a ratio f(63)/f(0) outside 2.0 to 2.5, a target outside the range, a garbled
+reading, a walk reading that does not move toward the target, no bracket after three codes, or a step
+between the bracketing codes outside half to twice the step of the period equation. Its tests run it on
+971 synthetic parts across a base of 40 to 52 units, a delay share of 0 to 30 % and f(0) of 14 to
+32 kHz, and list every part that it fails to trim (none in the committed sweep, worst kept error 1.03 %).
+Its ngspice back end (`prodtest/backend.py`) is the trim
 search of the trim, drift and clock testbenches.
 
 ### Start-up and hold

@@ -113,6 +113,15 @@ asked for code 25, and codes 25 and 24 both read above 32.0 kHz, so the procedur
 The procedure now interpolates on the period equation T = a/(48 + code) + b through the two end codes,
 which asks for code 24 on the same part (trim, tt, schematic).
 
+**Parts off the period equation failed after one neighbour.** The procedure read only the interpolated
+code and one neighbour, so a part whose base read 40 or 48 to 52 units, or whose trigger and buffer
+delays took a share of the period unlike the one the end codes imply, landed two codes from the target
+and failed with two readings on the same side. On a synthetic grid of base, delay share and f(0), 54 of
+522 trimmable parts failed (`tests/test_procedure.py` on the earlier procedure). The procedure now walks
+toward the target, at most three codes, and accepts the nearer bracketing code on its measured error
+within ±1.5 %. The kept-code limit of 0.75 of the equation's local step went with it, because it rejected
+exactly the parts whose real step differs from the fit. On 971 synthetic parts none fails now.
+
 ## Bias path and trim range
 
 **At ss the DAC units ran out of drain voltage and compressed the trim range.** The charge-bias pfet
