@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots model run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
+.PHONY: deps layout layout-plots model run test signoff dac crossings datasheet cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -58,6 +58,12 @@ crossings: layout
 		-j $(JOBS) --out build/crossings > crossings/last_run.txt; echo "signoff sim exit $$?" >> crossings/last_run.txt
 	cat crossings/last_run.txt
 	$(PYTHON) crossings/table.py build/crossings/spec/values.csv doc/crossings_table.rst
+
+# the datasheet from a whole sign-off run of this tree (RUN=build/signoff/kusnap after make signoff)
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN=build/signoff/kusnap: name the run folder" >&2; exit 1; }
+	$(PYTHON) doc/datasheet.py $(RUN)
+	$(PYTHON) doc/plots/datasheet.py $(RUN)/spec/values.csv
 
 # recalibration engine: reset test and sanity bench in Icarus, lint in Verilator
 CAL_RTL := rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv
