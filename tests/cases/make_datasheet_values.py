@@ -50,7 +50,7 @@ OWN = {
     "trigger_noise_vlh": ((117.0, 128.0, 109.0), "uV"),
     "en_input_low": ((309.4, 281.0, 322.5), "mV"),
     "en_input_high": ((428.7, 415.2, 440.1), "mV"),
-    "trim_input_low": ((195.1, 188.0, 170.3), "mV"),
+    "trim_input_low": ((195.1, 201.4, 170.3), "mV"),
     "trim_input_high": ((533.2, 511.9, 560.0), "mV"),
     "model_agreement": ((0.31, -1.27, 0.65), "%"),
 }
@@ -118,6 +118,6 @@ for block, width, height in (("dac", 122.27, 100.2), ("refmirror", 96.67, 42.315
     where = f"the bounding box of kusnap_{block}"
     add(f"{block}_width", where, [width], "um")
     add(f"{block}_height", where, [height], "um")
-    add(f"{block}_area", where, [round(width * height, 4)], "um2")
+    add(f"{block}_area", where, [width * height], "um2", ".4f")
 
 Path(__file__).with_name("datasheet_values.csv").write_text("\n".join(lines) + "\n")
