@@ -19,10 +19,11 @@ def main():
         timer, result = trimmed(setup, "drift")
         reference = timer.read([(result.code, backend.INSERTION_VDD)], backend.INSERTION_TEMP)[0]
 
-        # one run per temperature, the three supplies side by side
+        # one run per grid point: timers side by side share every time step that each one's edges
+        # force, and three of them took twice the CPU time of three runs alone
         for temp in TEMPERATURES:
-            points = [(result.code, vdd) for vdd in SUPPLIES]
-            for point in timer.read(points, temp, slowest=SLOWEST * reference.period):
+            for vdd in SUPPLIES:
+                point = timer.read([(result.code, vdd)], temp, slowest=SLOWEST * reference.period)[0]
                 deviation = 100.0 * (point.frequency_hz / reference.frequency_hz - 1.0)
                 print(f"at {temp:g} C and {point.vdd:.2f} V: {point.frequency_hz / 1e3:.4f} kHz")
                 print(f"dev_pct = {deviation:.4f}")

@@ -185,7 +185,6 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 |---|---|---|---|---|---|
 | bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 22.48 | 17.96 | 27.64 |
 | bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 53.36 | 39.66 | 67.06 |
-| bracket | f(0) and f(63) over 24 mismatch samples, 27 °C, 0.60 V (kHz) (p) | at most 32, at least 32 | | 16.01 to 20.29 and 37.00 to 42.29 | 24.40 to 30.76 and 61.24 to 74.42 |
 | trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.05 (code 19) | +0.17 (code 40) | +0.28 (code 7) |
 | trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.74 | 0.91 | 0.69 |
 | trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3832 | −3991 | −2805 |
@@ -293,9 +292,11 @@ not broken down again. In the reference, `xp1` gave 3.0 %, `xp3` 1.6 % (1.2 % af
 | discharge mirror, bias diode and sink | 2.0, 1.35 and 1.4 % | 1.2, 1.0 and 0.7 % |
 | trigger's static window (24 samples) | 3.0 % | 3.0 % |
 
-The whole timer's spread is measured by the rows `bracket_code0_spread` and `bracket_code63_spread`:
-σ(f) is 4.5 % (code 0) and 3.7 % (code 63) at slow and 5.0 % and 4.7 % at fast over 24 samples (signoff
-run, extracted core). On the schematic before layout it was 4.3 and 5.1 % at slow and 4.7 and 4.9 % at
+The whole timer's spread is measured by the rows `bracket_code0_spread` and `bracket_code63_spread`
+of `spread/kusnap_spread.toml`, which `make spread` runs outside CI and records in `spread/last_run.txt`
+(24 samples at slow and fast, 27 °C, 0.60 V, extracted core). In CI the model carries the mismatch rows
+over 50 samples at each corner. An earlier sign-off run of the same core gave σ(f) of 4.5 % (code 0)
+and 3.7 % (code 63) at slow and 5.0 % and 4.7 % at fast. On the schematic before layout it was 4.3 and 5.1 % at slow and 4.7 and 4.9 % at
 fast. The plan's 4 % is not reached, because the reference mirror and the trigger cannot grow without
 slowing the start-up and the trips, so the trim range was widened instead (44-unit base).
 
@@ -327,6 +328,8 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
 | `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 20 minutes) |
+| `make spread` | the whole timer at codes 0 and 63 over 24 mismatch samples at slow and fast, outside CI; writes `spread/last_run.txt` |
+| `make datasheet RUN=build/signoff/kusnap` | writes `doc/datasheet.rst` and its curves from a whole sign-off run of the committed tree |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |
 
