@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots model run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
+.PHONY: deps layout layout-plots model model-params run test signoff dac crossings cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -18,15 +18,25 @@ layout: deps
 layout-plots: deps
 	$(PYTHON) layout/core.py --plots doc/plots
 
-# the behavioural model's 64-code sweep, which the model testbenches run
+# the behavioural model's 64-code sweep and its en cases, which the model testbenches run
 MODEL_SOURCES := model/kusnap_model.sv model/tb_sweep.sv
+ENABLE_SOURCES := model/kusnap_model.sv model/tb_enable.sv
 
-model: build/model/kusnap_sweep build/cal_bench/kusnap_cal_bench
+model: build/model/kusnap_sweep build/model/kusnap_enable build/cal_bench/kusnap_cal_bench
 
 build/model/kusnap_sweep: $(MODEL_SOURCES) | deps
 	mkdir -p build/model
 	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_sweep $(MODEL_SOURCES) \
 		--Mdir build/model -o kusnap_sweep
+
+build/model/kusnap_enable: $(ENABLE_SOURCES) | deps
+	mkdir -p build/model/enable
+	verilator --binary -Wall -Wno-ZERODLY -Wno-DECLFILENAME --top-module tb_enable $(ENABLE_SOURCES) \
+		--Mdir build/model/enable -o ../kusnap_enable
+
+# the committed parameter files in model/params, one per corner, from the model_params bench
+model-params: layout model
+	$(PYTHON) model/write_params.py -j $(JOBS)
 
 # the recalibration engine and its latch bank around the model, for the cal_bench testbench
 CAL_BENCH_SOURCES := model/kusnap_model.sv rtl/kusnap_cal.sv rtl/kusnap_trim_latch.sv rtl/tb_cal_bench.sv

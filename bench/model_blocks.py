@@ -86,6 +86,46 @@ tran 0.05u {stop}u 0 0.05u uic
 """
 
 
+# the whole timer at codes 0 and 63 from a settled operating point with en low; en rises through 10 kohm
+# with a 100 ns edge as in the startup testbench, and the first clk edge after it sets the wake-up time
+WAKE_EN_US = 5.0
+WAKE_STOP_US = 300.0
+
+WAKE = """
+vdd vdd 0 {vdd}
+ven ensrc 0 pwl(0 0 {en_us:g}u 0 {en_top_us:g}u {vdd})
+ren0 ensrc en0 10k
+rlow0 0 low0 10k
+xdut0 vdd 0 en0 low0 low0 low0 low0 low0 low0 clk0 kusnap
+xff0 clk0 0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
+cl0 clk0 0 20f
+ren63 ensrc en63 10k
+rhigh0 vdd trim63_0 10k
+rhigh1 vdd trim63_1 10k
+rhigh2 vdd trim63_2 10k
+rhigh3 vdd trim63_3 10k
+rhigh4 vdd trim63_4 10k
+rhigh5 vdd trim63_5 10k
+xdut63 vdd 0 en63 trim63_0 trim63_1 trim63_2 trim63_3 trim63_4 trim63_5 clk63 kusnap
+xff63 clk63 0 0 0 vdd vdd q63 sky130_fd_sc_hd__dfxtp_1
+cl63 clk63 0 20f
+.options reltol=1e-4
+.control
+save v(en0) v(en63) v(clk0) v(clk63)
+tran 50n {stop_us:g}u 0 50n
+meas tran on0 when v(en0)={half} rise=1
+meas tran on63 when v(en63)={half} rise=1
+meas tran edge0 when v(clk0)={half} rise=1 td=$&on0
+meas tran edge63 when v(clk63)={half} rise=1 td=$&on63
+meas tran clk0_before max v(clk0) from=0 to=$&on0
+meas tran clk63_before max v(clk63) from=0 to=$&on63
+let first_edge0_us = 1e6 * (edge0 - on0)
+let first_edge63_us = 1e6 * (edge63 - on63)
+print first_edge0_us first_edge63_us clk0_before clk63_before
+.endc
+"""
+
+
 class BlockError(spice.SimulationError):
     """A block testbench gave no usable parameter."""
 
@@ -94,7 +134,9 @@ class BlockError(spice.SimulationError):
 class Parameters:
     """Everything the model reads: trips (V); delays (s), the trigger's steps on vc at the clk edges (V)
     and the charges (C) injected into vc as charging and discharging start, each at codes 0 and 63; Ct
-    (F); and each group's charging and discharging current (A, both positive) at VLH and VHL."""
+    (F); each group's charging and discharging current (A, both positive) at VLH and VHL; and the wake-up
+    time (s) from en rising to the start of the first ramp from 0 V, at codes 0 and 63. first_edges holds
+    the transistors' first edges (s) that set the wake-up times, and is no plusarg."""
 
     vlh: float = math.nan
     vhl: float = math.nan
@@ -108,6 +150,8 @@ class Parameters:
     charge: dict = field(default_factory=dict)
     discharge: dict = field(default_factory=dict)
     compression: dict = field(default_factory=dict)
+    wake: tuple = (math.nan, math.nan)
+    first_edges: tuple = (math.nan, math.nan)
 
     def plusargs(self):
         """The model's command line, one +name=value for each parameter."""
@@ -117,7 +161,8 @@ class Parameters:
                 f"+step_top0={self.step_top[0]:.9g}", f"+step_top63={self.step_top[1]:.9g}",
                 f"+step_bottom0={self.step_bottom[0]:.9g}", f"+step_bottom63={self.step_bottom[1]:.9g}",
                 f"+q_ch0={self.q_charge[0]:.9g}", f"+q_ch63={self.q_charge[1]:.9g}",
-                f"+q_dis0={self.q_discharge[0]:.9g}", f"+q_dis63={self.q_discharge[1]:.9g}"]
+                f"+q_dis0={self.q_discharge[0]:.9g}", f"+q_dis63={self.q_discharge[1]:.9g}",
+                f"+t_wake0={self.wake[0]:.9g}", f"+t_wake63={self.wake[1]:.9g}"]
         for table, kappa in self.compression.items():
             args.append(f"+kappa_{table}={kappa:.9g}")
         for group in GROUPS:
@@ -345,9 +390,67 @@ def delay_figures(values, phases, vlh, vhl):
     return tuple(rise), tuple(fall), sum(capacitance) / len(capacitance), tuple(step_top), tuple(step_bottom)
 
 
-def measure(setup, temp=None, vdd=None, prefix="model"):
-    """The model's parameters at the bench's corner and sample, from its three block testbenches, at the
-    corner's own supply and temperature unless others are given."""
+def first_edges(setup, temp, vdd, name="model_wake"):
+    """Time (s) from en rising to the first rising clk edge of the transistors, codes 0 and 63."""
+    body = WAKE.format(vdd=f"{vdd:g}", half=f"{vdd / 2:g}", en_us=WAKE_EN_US, en_top_us=WAKE_EN_US + 0.1,
+                       stop_us=WAKE_STOP_US)
+    values = spice.run(setup, name, body, temp=temp, vdd=vdd,
+                       required=("first_edge0_us", "first_edge63_us", "clk0_before", "clk63_before"))
+    return wake_edges(values, vdd)
+
+
+def wake_edges(values, vdd):
+    """The two first edges (s) from the wake deck's figures; clk must be low until en rises."""
+    edges = []
+    for code in (0, 63):
+        before, edge = values[f"clk{code}_before"], values[f"first_edge{code}_us"]
+        if not before < vdd / 2:
+            raise BlockError(f"code {code}: clk reached {before:g} V while en was low")
+        if not 0.0 < edge < WAKE_STOP_US - WAKE_EN_US:
+            raise BlockError(f"code {code}: first clk edge {edge:g} us after en is not within the run")
+        edges.append(edge * 1e-6)
+    return tuple(edges)
+
+
+def ramp_from_zero(parameters, code):
+    """Time (s) that the model takes from the start of its first ramp at 0 V to the first rising clk edge,
+    at code 0 or 63: the source node's shared charge, the ramp to VHL and the trip delay."""
+    index = {0: 0, 63: 1}[code]
+    low, high = parameters.charge["base" if code == 0 else "all"]
+    start = parameters.q_charge[index] / parameters.ct
+    span = parameters.vhl - parameters.vlh
+
+    def at(v):
+        return low + (high - low) * (v - parameters.vlh) / span
+
+    begin, end = at(start), at(parameters.vhl)
+    if not (begin > 0 and end > 0 and start < parameters.vhl):
+        raise BlockError(f"code {code}: no first ramp from {start:g} V at {begin:g} A to {parameters.vhl:g} V at {end:g} A")
+    if abs(end / begin - 1) < 1e-6:
+        ramp = parameters.ct * (parameters.vhl - start) / begin
+    else:
+        ramp = parameters.ct * (parameters.vhl - start) / (end - begin) * math.log(end / begin)
+    return ramp + parameters.td_rise[index]
+
+
+def wake_times(parameters, edges):
+    """The wake-up times (s) at codes 0 and 63 that put the model's first edge on the transistors'."""
+    wake = []
+    for code, edge in zip((0, 63), edges):
+        time = edge - ramp_from_zero(parameters, code)
+        if time < 0:
+            raise BlockError(f"code {code}: the transistors' first edge at {edge * 1e6:.2f} us comes before the "
+                             f"model's first ramp from 0 V ends ({(edge - time) * 1e6:.2f} us)")
+        wake.append(time)
+    return tuple(wake)
+
+
+def measure(setup, temp=None, vdd=None, prefix="model", first_edge=False):
+    """The model's parameters at the bench's corner and sample, from its block testbenches, at the
+    corner's own supply and temperature unless others are given.
+
+    The wake deck simulates the whole timer, and no period depends on it, so it runs only for first_edge.
+    Without it the wake-up times are zero and the model's first ramp starts as en rises."""
     temp = setup.temp if temp is None else temp
     vdd = setup.vdd if vdd is None else vdd
     tag = f"{prefix}_t{temp:g}_v{round(1000 * vdd)}"
@@ -356,5 +459,10 @@ def measure(setup, temp=None, vdd=None, prefix="model"):
     td_rise, td_fall, ct, step_top, step_bottom = delays(setup, temp, vdd, vlh, vhl, charge, discharge, f"{tag}_delays")
     q_charge = (kicks["base"][0], kicks["all"][0])
     q_discharge = (kicks["base"][1], kicks["all"][1])
-    return Parameters(vlh, vhl, ct, td_rise, td_fall, step_top, step_bottom, q_charge, q_discharge, charge, discharge,
-                      fitted)
+    parameters = Parameters(vlh, vhl, ct, td_rise, td_fall, step_top, step_bottom, q_charge, q_discharge, charge,
+                            discharge, fitted)
+    parameters.wake = (0.0, 0.0)
+    if first_edge:
+        parameters.first_edges = first_edges(setup, temp, vdd, f"{tag}_wake")
+        parameters.wake = wake_times(parameters, parameters.first_edges)
+    return parameters

@@ -2,8 +2,10 @@
 // charging and discharging currents into Ct, and each trip is followed by the trigger and buffer delay
 // before clk turns the ramp round. The trigger's switching steps vc towards the next ramp at each clk
 // edge, and as each half period starts the ramp's switch shares the charge of its source or sink node
-// with Ct. The parameters come from the block testbenches of
-// bench/model_blocks.py as plusargs, in volts, farads, amperes, coulombs and seconds.
+// with Ct. en low holds clk low and vc at 0 V at once; after en rises the first ramp starts from 0 V
+// once the wake-up time has passed. The parameters come from the block testbenches of
+// bench/model_blocks.py as plusargs, in volts, farads, amperes, coulombs and seconds, given one by one
+// or from a file named by +kusnap_params (model/params).
 `timescale 1ns / 1ps
 
 module kusnap_model (
@@ -12,29 +14,101 @@ module kusnap_model (
     output logic       clk
 );
     localparam int GROUPS = 7;
+    localparam logic [1:0] ICH_LO = 2'd0, ICH_HI = 2'd1, IDIS_LO = 2'd2, IDIS_HI = 2'd3;
 
     // group 0 is the base, group k + 1 the units switched by trim[k]
     real ct, vlh, vhl;
     real td_rise0, td_rise63, td_fall0, td_fall63;
     real step_top0, step_top63, step_bottom0, step_bottom63;
     real q_ch0, q_ch63, q_dis0, q_dis63;
-    real ich_lo[GROUPS], ich_hi[GROUPS], idis_lo[GROUPS], idis_hi[GROUPS];
-    real kappa_ich_lo, kappa_ich_hi, kappa_idis_lo, kappa_idis_hi;
+    real t_wake0, t_wake63;
+    real current[4][GROUPS];
+    real kappa[4];
     real vc;
     real charge0, charge63, discharge0, discharge63;
     logic loaded = 1'b0;
+    string params_file = "";
 
-    function automatic real plusarg(input string name);
-        real value;
-        if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "kusnap_model: no +%s", name);
+    // a line of a parameter file is blank, a comment, or +name=value; the name is empty for the first two
+    function automatic int equals_at(input string line);
+        for (int index = 1; index < line.len(); index++)
+            if (line.substr(index, index) == "=") return index;
+        return -1;
+    endfunction
+
+    function automatic string line_name(input string line);
+        int equals = equals_at(line);
+        if (line.len() == 0 || line.substr(0, 0) == "#") return "";
+        if (line.len() > 1 && line.substr(0, 1) == "//") return "";
+        if (line.substr(0, 0) != "+" || equals < 2 || equals == line.len() - 1)
+            $fatal(1, "kusnap_model: %s: '%s' is not +name=value", params_file, line);
+        return line.substr(1, equals - 1);
+    endfunction
+
+    // the characters are checked first, because $sscanf in Verilator gives no count for a trailing %s
+    function automatic logic numeric(input byte character);
+        string allowed = "0123456789+-.eE";
+        for (int index = 0; index < allowed.len(); index++)
+            if (character == allowed[index]) return 1'b1;
+        return 1'b0;
+    endfunction
+
+    function automatic real line_value(input string line);
+        string text = line.substr(line_name(line).len() + 2, line.len() - 1);
+        real value = 0.0;
+        for (int index = 0; index < text.len(); index++)
+            if (!numeric(text[index])) $fatal(1, "kusnap_model: %s: '%s' has no number after its =", params_file, line);
+        if ($sscanf(text, "%f", value) != 1)
+            $fatal(1, "kusnap_model: %s: '%s' has no number after its =", params_file, line);
         return value;
     endfunction
 
+    function automatic string trimmed(input string line);
+        int last = line.len() - 1;
+        while (last >= 0 && (line.substr(last, last) == "\n" || line.substr(last, last) == "\r"
+                             || line.substr(last, last) == " "))
+            last--;
+        if (last < 0) return "";
+        return line.substr(0, last);
+    endfunction
+
+    // a parameter's value in the file, which must hold it exactly once
+    function automatic real from_file(input string wanted);
+        int file;
+        int found = 0;
+        string line;
+        real result = 0.0;
+        file = $fopen(params_file, "r");
+        if (file == 0) $fatal(1, "kusnap_model: can't open %s", params_file);
+        line = "";
+        while ($fgets(line, file) > 0) begin
+            line = trimmed(line);
+            if (line_name(line) == wanted) begin
+                found++;
+                result = line_value(line);
+            end
+            line = "";
+        end
+        $fclose(file);
+        if (found != 1) $fatal(1, "kusnap_model: %s holds +%s %0d times", params_file, wanted, found);
+        return result;
+    endfunction
+
+    // the command line wins over the file
+    function automatic real plusarg(input string name);
+        real value;
+        if ($value$plusargs({name, "=%f"}, value)) return value;
+        if (params_file == "") $fatal(1, "kusnap_model: no +%s and no +kusnap_params", name);
+        return from_file(name);
+    endfunction
+
     function automatic string group_name(input int group);
-        return group == 0 ? "base" : $sformatf("b%0d", group - 1);
+        if (group == 0) return "base";
+        return $sformatf("b%0d", group - 1);
     endfunction
 
     initial begin
+        if (!$value$plusargs("kusnap_params=%s", params_file)) params_file = "";
         ct = plusarg("ct");
         vlh = plusarg("vlh");
         vhl = plusarg("vhl");
@@ -50,43 +124,47 @@ module kusnap_model (
         q_ch63 = plusarg("q_ch63");
         q_dis0 = plusarg("q_dis0");
         q_dis63 = plusarg("q_dis63");
-        kappa_ich_lo = plusarg("kappa_ich_lo");
-        kappa_ich_hi = plusarg("kappa_ich_hi");
-        kappa_idis_lo = plusarg("kappa_idis_lo");
-        kappa_idis_hi = plusarg("kappa_idis_hi");
-        ich_lo[0] = plusarg("ich_lo_base");
-        ich_hi[0] = plusarg("ich_hi_base");
-        idis_lo[0] = plusarg("idis_lo_base");
-        idis_hi[0] = plusarg("idis_hi_base");
+        t_wake0 = plusarg("t_wake0");
+        t_wake63 = plusarg("t_wake63");
+        kappa[ICH_LO] = plusarg("kappa_ich_lo");
+        kappa[ICH_HI] = plusarg("kappa_ich_hi");
+        kappa[IDIS_LO] = plusarg("kappa_idis_lo");
+        kappa[IDIS_HI] = plusarg("kappa_idis_hi");
+        current[ICH_LO][0] = plusarg("ich_lo_base");
+        current[ICH_HI][0] = plusarg("ich_hi_base");
+        current[IDIS_LO][0] = plusarg("idis_lo_base");
+        current[IDIS_HI][0] = plusarg("idis_hi_base");
         for (int group = 1; group < GROUPS; group++) begin
-            ich_lo[group] = units(plusarg({"ich_lo_", group_name(group)}), kappa_ich_lo);
-            ich_hi[group] = units(plusarg({"ich_hi_", group_name(group)}), kappa_ich_hi);
-            idis_lo[group] = units(plusarg({"idis_lo_", group_name(group)}), kappa_idis_lo);
-            idis_hi[group] = units(plusarg({"idis_hi_", group_name(group)}), kappa_idis_hi);
+            current[ICH_LO][group] = units(plusarg({"ich_lo_", group_name(group)}), kappa[ICH_LO]);
+            current[ICH_HI][group] = units(plusarg({"ich_hi_", group_name(group)}), kappa[ICH_HI]);
+            current[IDIS_LO][group] = units(plusarg({"idis_lo_", group_name(group)}), kappa[IDIS_LO]);
+            current[IDIS_HI][group] = units(plusarg({"idis_hi_", group_name(group)}), kappa[IDIS_HI]);
         end
         if (!(ct > 0.0 && vlh < vhl)) $fatal(1, "kusnap_model: ct %g F, vlh %g V, vhl %g V", ct, vlh, vhl);
+        if (!(t_wake0 >= 0.0 && t_wake63 >= 0.0))
+            $fatal(1, "kusnap_model: wake-up times %g s and %g s", t_wake0, t_wake63);
 
         // mean currents at the end codes, between which the delays, steps and shared charges are drawn
-        charge0 = (code_current(ich_lo, kappa_ich_lo, 6'd0) + code_current(ich_hi, kappa_ich_hi, 6'd0)) / 2.0;
-        charge63 = (code_current(ich_lo, kappa_ich_lo, 6'd63) + code_current(ich_hi, kappa_ich_hi, 6'd63)) / 2.0;
-        discharge0 = (code_current(idis_lo, kappa_idis_lo, 6'd0) + code_current(idis_hi, kappa_idis_hi, 6'd0)) / 2.0;
-        discharge63 = (code_current(idis_lo, kappa_idis_lo, 6'd63) + code_current(idis_hi, kappa_idis_hi, 6'd63)) / 2.0;
+        charge0 = (code_current(ICH_LO, 6'd0) + code_current(ICH_HI, 6'd0)) / 2.0;
+        charge63 = (code_current(ICH_LO, 6'd63) + code_current(ICH_HI, 6'd63)) / 2.0;
+        discharge0 = (code_current(IDIS_LO, 6'd0) + code_current(IDIS_HI, 6'd0)) / 2.0;
+        discharge63 = (code_current(IDIS_LO, 6'd63) + code_current(IDIS_HI, 6'd63)) / 2.0;
         loaded = 1'b1;
     end
 
     // The current falls short of the sum of its groups as it grows: I = base + X - kappa X^2, where X sums
     // the unit currents of the groups switched on. A group read alone on the base gave x = L - kappa L^2,
     // so its own unit current is L = (1 - sqrt(1 - 4 kappa x)) / (2 kappa).
-    function automatic real units(input real x, input real kappa);
-        if (kappa < 1.0e-30 && kappa > -1.0e-30) return x;
-        return (1.0 - $sqrt(1.0 - 4.0 * kappa * x)) / (2.0 * kappa);
+    function automatic real units(input real x, input real compression);
+        if (compression < 1.0e-30 && compression > -1.0e-30) return x;
+        return (1.0 - $sqrt(1.0 - 4.0 * compression * x)) / (2.0 * compression);
     endfunction
 
-    function automatic real code_current(input real currents[GROUPS], input real kappa, input logic [5:0] code);
+    function automatic real code_current(input logic [1:0] table_index, input logic [5:0] code);
         real sum = 0.0;
         for (int bit_index = 0; bit_index < 6; bit_index++)
-            if (code[bit_index]) sum += currents[bit_index + 1];
-        return currents[0] + sum - kappa * sum * sum;
+            if (code[bit_index]) sum += current[table_index][bit_index + 1];
+        return current[table_index][0] + sum - kappa[table_index] * sum * sum;
     endfunction
 
     // the current at vc, straight between its values at the trips
@@ -103,8 +181,8 @@ module kusnap_model (
         return ct * (vb - va) / (ib - ia) * $ln(ib / ia);
     endfunction
 
-    // a trip delay at the code's slope, straight in 1/current between codes 0 and 63, since a slow
-    // trip lasts about as long as the ramp takes to cross a fixed part of the window
+    // a trip delay or the wake-up time at the code's slope, straight in 1/current between codes 0 and 63,
+    // since a slow trip lasts about as long as the ramp takes to cross a fixed part of the window
     function automatic real delay(input real at_code0, input real at_code63, input real i, input real i0,
                                   input real i63);
         return at_code0 + (at_code63 - at_code0) * (1.0 / i - 1.0 / i0) / (1.0 / i63 - 1.0 / i0);
@@ -118,14 +196,16 @@ module kusnap_model (
 
     real charge_lo, charge_hi, discharge_lo, discharge_hi, td, slope_current;
 
-    always begin
-        clk = 1'b0;
-        vc = 0.0;
-        wait (en && loaded);
-        while (en) begin
+    task automatic run();
+        // wake-up: the reference and bias lines settle while Ct is held at vss
+        charge_lo = code_current(ICH_LO, trim);
+        charge_hi = code_current(ICH_HI, trim);
+        #(delay(t_wake0, t_wake63, (charge_lo + charge_hi) / 2.0, charge0, charge63) * 1.0e9);
+
+        forever begin
             // share the source node's charge, charge to vhl, then on at the current at vhl until clk rises
-            charge_lo = code_current(ich_lo, kappa_ich_lo, trim);
-            charge_hi = code_current(ich_hi, kappa_ich_hi, trim);
+            charge_lo = code_current(ICH_LO, trim);
+            charge_hi = code_current(ICH_HI, trim);
             slope_current = (charge_lo + charge_hi) / 2.0;
             vc += between(q_ch0, q_ch63, slope_current, charge0, charge63) / ct;
             td = delay(td_rise0, td_rise63, slope_current, charge0, charge63);
@@ -134,8 +214,8 @@ module kusnap_model (
             clk = 1'b1;
 
             // share the sink node's charge, discharge to vlh, then on at the current at vlh until clk falls
-            discharge_lo = code_current(idis_lo, kappa_idis_lo, trim);
-            discharge_hi = code_current(idis_hi, kappa_idis_hi, trim);
+            discharge_lo = code_current(IDIS_LO, trim);
+            discharge_hi = code_current(IDIS_HI, trim);
             slope_current = (discharge_lo + discharge_hi) / 2.0;
             vc -= between(q_dis0, q_dis63, slope_current, discharge0, discharge63) / ct;
             td = delay(td_fall0, td_fall63, slope_current, discharge0, discharge63);
@@ -144,5 +224,17 @@ module kusnap_model (
                                                         discharge63);
             clk = 1'b0;
         end
+    endtask
+
+    // en low stops the ramp wherever it is: clk low, Ct held at vss
+    always begin
+        clk = 1'b0;
+        vc = 0.0;
+        wait (en === 1'b1 && loaded);
+        fork
+            run();
+            wait (en !== 1'b1);
+        join_any
+        disable fork;
     end
 endmodule

@@ -1,8 +1,11 @@
 import math
+import shutil
+import subprocess
 
 import pytest
 
 from bench import model, model_blocks
+from prodtest import spice
 
 CT = 1.2e-12
 VLH, VHL = 0.29, 0.49
@@ -163,9 +166,10 @@ def test_delay_figures_refuse_a_clk_edge_a_period_away():
 def ideal_parameters(ich_unit=0.25e-9, idis_unit=0.25e-9):
     charge = {name: (units * ich_unit, units * ich_unit) for name, units in UNITS.items()}
     discharge = {name: (units * idis_unit, units * idis_unit) for name, units in UNITS.items()}
+    charge["all"], discharge["all"] = (107 * ich_unit,) * 2, (107 * idis_unit,) * 2
     kappas = {table: 0.0 for table in ("ich_lo", "ich_hi", "idis_lo", "idis_hi")}
     return model_blocks.Parameters(VLH, VHL, CT, (0.0, 0.0), (0.0, 0.0), (0.0, 0.0), (0.0, 0.0),
-                                   (0.0, 0.0), (0.0, 0.0), charge, discharge, kappas)
+                                   (0.0, 0.0), (0.0, 0.0), charge, discharge, kappas, (0.0, 0.0))
 
 
 def test_plusargs_refuse_a_missing_figure():
@@ -246,3 +250,178 @@ def test_model_compression_matches_the_readings():
             discharge = (44 + 32) * 0.25e-9
         expected = CT * (VHL - VLH) * (1 / charge + 1 / discharge)
         assert periods[code] == pytest.approx(expected, rel=1e-6)
+
+
+def woken(wake=(50e-6, 20e-6)):
+    parameters = ideal_parameters()
+    parameters.wake = wake
+    return parameters
+
+
+@pytest.mark.parametrize("code, wake, units", [(0, 50e-6, 44), (63, 20e-6, 107)])
+def test_first_edge_is_the_wake_up_and_a_ramp_from_zero(code, wake, units):
+    cases = model.enable_cases(woken().plusargs(), code)
+    expected = wake + CT * VHL / (units * 0.25e-9)
+    assert cases.first_edges == pytest.approx((expected,) * model.ENABLE_RISES, rel=1e-6)
+
+
+def test_wake_up_between_the_end_codes_goes_with_one_over_the_current():
+    code = 21
+    share = (1 / 65 - 1 / 44) / (1 / 107 - 1 / 44)
+    expected = 50e-6 + (20e-6 - 50e-6) * share + CT * VHL / (65 * 0.25e-9)
+    assert model.enable_cases(woken().plusargs(), code).first_edges[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_en_low_holds_clk_low_with_no_edge():
+    for code in (0, 63):
+        cases = model.enable_cases(woken().plusargs(), code)
+        assert (cases.edges_disabled, cases.high_disabled, cases.high_after_fall) == (0, 0, 0)
+
+
+def shaped_parameters():
+    """Drooping currents, delays, steps and shared charge, as the block testbenches give them."""
+    parameters = woken((30e-6, 4e-6))
+    parameters.charge = {name: (units * 0.25e-9, units * 0.24e-9) for name, units in UNITS.items()}
+    parameters.charge["all"] = (107 * 0.25e-9, 107 * 0.24e-9)
+    parameters.td_rise = (0.4e-6, -0.1e-6)
+    parameters.q_charge = (3e-15, 6e-15)
+    parameters.step_top = (0.004, 0.006)
+    return parameters
+
+
+@pytest.mark.parametrize("code", [0, 63])
+def test_model_first_edge_agrees_with_the_wake_up_fit(code):
+    parameters = shaped_parameters()
+    expected = parameters.wake[code // 63] + model_blocks.ramp_from_zero(parameters, code)
+    assert model.enable_cases(parameters.plusargs(), code).first_edges[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_wake_times_put_the_model_on_the_transistors_edges():
+    parameters = shaped_parameters()
+    edges = (100e-6, 30e-6)
+    wake = model_blocks.wake_times(parameters, edges)
+    for code, edge, time in zip((0, 63), edges, wake):
+        assert time + model_blocks.ramp_from_zero(parameters, code) == pytest.approx(edge, rel=1e-12)
+    assert wake[0] > wake[1]
+
+
+def test_ramp_from_zero_known_answer():
+    parameters = ideal_parameters()
+    assert model_blocks.ramp_from_zero(parameters, 0) == pytest.approx(CT * VHL / 11e-9, rel=1e-9)
+    assert model_blocks.ramp_from_zero(parameters, 63) == pytest.approx(CT * VHL / 26.75e-9, rel=1e-9)
+
+
+def test_wake_times_refuse_an_edge_before_the_ramp_ends():
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.wake_times(ideal_parameters(), (40e-6, 30e-6))
+
+
+@pytest.mark.parametrize("edges", [(80.0, 25.0), (25.0, 80.0)])
+def test_wake_edges_keep_the_codes_apart(edges):
+    values = {"first_edge0_us": edges[0], "first_edge63_us": edges[1], "clk0_before": 0.01, "clk63_before": 0.02}
+    assert model_blocks.wake_edges(values, 0.6) == pytest.approx((edges[0] * 1e-6, edges[1] * 1e-6))
+
+
+@pytest.mark.parametrize("change", [{"clk63_before": 0.45}, {"first_edge0_us": -3.0},
+                                    {"first_edge63_us": model_blocks.WAKE_STOP_US}])
+def test_wake_edges_refuse_a_bad_run(change):
+    values = {"first_edge0_us": 80.0, "first_edge63_us": 25.0, "clk0_before": 0.01, "clk63_before": 0.02}
+    values.update(change)
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.wake_edges(values, 0.6)
+
+
+def test_plusargs_refuse_an_unmeasured_wake_up():
+    parameters = ideal_parameters()
+    parameters.wake = (math.nan, math.nan)
+    with pytest.raises(model_blocks.BlockError):
+        parameters.plusargs()
+
+
+ENABLE_TEXT = """first_edge_ns 80000.0
+period_ns 46000.0
+first_edge_ns 80000.0
+first_edge_ns 80000.0
+first_edge_ns 80000.0
+edges_disabled 0
+high_disabled 0
+high_after_fall 2
+"""
+
+
+def test_enable_output_read_in_seconds():
+    cases = model.enable_from_output(ENABLE_TEXT)
+    assert cases.first_edges == pytest.approx((80e-6,) * 4)
+    assert cases.period == pytest.approx(46e-6)
+    assert (cases.edges_disabled, cases.high_disabled, cases.high_after_fall) == (0, 0, 2)
+
+
+@pytest.mark.parametrize("text", [
+    ENABLE_TEXT.replace("first_edge_ns 80000.0\n", "", 1),
+    ENABLE_TEXT + "period_ns 46000.0\n",
+    ENABLE_TEXT.replace("edges_disabled 0", "edges_disabled many"),
+    ENABLE_TEXT.replace("high_after_fall 2\n", ""),
+    ENABLE_TEXT.replace("period_ns 46000.0", "period_ns 0"),
+    "",
+])
+def test_garbled_enable_output_fails(text):
+    with pytest.raises(model.ModelError):
+        model.enable_from_output(text)
+
+
+def test_params_file_gives_the_plusargs_sweep(tmp_path):
+    parameters = shaped_parameters()
+    setup = type("Setup", (), {"process": "tt", "vdd": 0.6, "temp": 27.0})()
+    path = tmp_path / "tt.args"
+    model.write_params(path, parameters, setup)
+    assert path.read_text().startswith("# tt, 0.6 V, 27 C\n+vlh=")
+    assert model.sweep([f"+kusnap_params={path}"]) == model.sweep(parameters.plusargs())
+    first = model.enable_cases([f"+kusnap_params={path}"], 0).first_edges[0]
+    assert first == pytest.approx(model.enable_cases(parameters.plusargs(), 0).first_edges[0], rel=1e-9)
+
+
+def test_command_line_wins_over_the_params_file(tmp_path):
+    path = tmp_path / "tt.args"
+    model.write_params(path, woken(), type("Setup", (), {"process": "tt", "vdd": 0.6, "temp": 27.0})())
+    first = model.enable_cases([f"+kusnap_params={path}", "+t_wake0=10e-6"], 0).first_edges[0]
+    assert first == pytest.approx(10e-6 + CT * VHL / 11e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if not line.startswith("+ct=")],
+    lambda lines: lines + ["+ct=1e-12"],
+    lambda lines: [line.replace("+vhl=", "+vhl=abc") if line.startswith("+vhl=") else line for line in lines],
+    lambda lines: lines + ["vlh 0.3"],
+])
+def test_garbled_params_file_stops_the_model(tmp_path, change):
+    path = tmp_path / "tt.args"
+    lines = ["# tt, 0.6 V, 27 C", *woken().plusargs()]
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(model.ModelError):
+        model.sweep([f"+kusnap_params={path}"])
+
+
+def test_missing_params_file_stops_the_model(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.sweep([f"+kusnap_params={tmp_path / 'none.args'}"])
+
+
+def test_first_edge_errors_in_percent():
+    parameters = woken()
+    parameters.first_edges = (100e-6, 40e-6)
+    cases = {0: model.EnableCases((101e-6,) * 4, 46e-6, 0, 0, 0), 63: model.EnableCases((38e-6,) * 4, 20e-6, 0, 0, 0)}
+    assert model.first_edge_errors(cases, parameters) == pytest.approx([1.0, -5.0])
+
+
+def test_en_cases_catch_a_model_that_ignores_en(tmp_path):
+    """The model built with the deliberate bug of tests/faults/model_en_ignored.patch."""
+    (tmp_path / "model").mkdir()
+    for name in ("kusnap_model.sv", "tb_enable.sv"):
+        shutil.copy(spice.ROOT / "model" / name, tmp_path / "model" / name)
+    patch = spice.ROOT / "tests" / "faults" / "model_en_ignored.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["verilator", "--binary", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "--top-module", "tb_enable",
+                    "model/kusnap_model.sv", "model/tb_enable.sv", "--Mdir", "obj", "-o", "kusnap_enable"],
+                   cwd=tmp_path, check=True, capture_output=True)
+    cases = model.enable_cases(woken().plusargs(), 0, binary=tmp_path / "obj" / "kusnap_enable")
+    assert cases.edges_disabled > 0 and cases.high_disabled > 0
