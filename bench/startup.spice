@@ -1,4 +1,4 @@
-* kusnap startup: first full clock period after a 10 us supply ramp and after a long enable low, codes 0 and 63
+* kusnap startup: first full clock period after a 10 us supply ramp and after a long enable low, and the first edge after enable, codes 0 and 63
 .include ../ip/kusnap_iref.spice
 .include ../ip/kusnap.spice
 .param rtemp=27
@@ -86,5 +86,13 @@ let t_restart_us = 1e6 * (again0 - on0)
 print t_restart_us
 let t_restart_us = 1e6 * (again63 - on63)
 print t_restart_us
+
+* wake-up: en edge to the first rising clk edge, which the model's wake-up time is set against
+meas tran wake0 when v(clk0)=$&half rise=1 td=$&on0
+meas tran wake63 when v(clk63)=$&half rise=1 td=$&on63
+let t_first_edge_us = 1e6 * (wake0 - on0)
+print t_first_edge_us
+let t_first_edge_us = 1e6 * (wake63 - on63)
+print t_first_edge_us
 .endc
 .end
