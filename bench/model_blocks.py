@@ -135,7 +135,8 @@ class Parameters:
     """Everything the model reads: trips (V); delays (s), the trigger's steps on vc at the clk edges (V)
     and the charges (C) injected into vc as charging and discharging start, each at codes 0 and 63; Ct
     (F); each group's charging and discharging current (A, both positive) at VLH and VHL; and the wake-up
-    time (s) from en rising to the start of the first ramp from 0 V, at codes 0 and 63. first_edges holds
+    time (s) by which the first ramp from 0 V after en rises is longer than a settled one, at codes 0 and
+    63. first_edges holds
     the transistors' first edges (s) that set the wake-up times, and is no plusarg."""
 
     vlh: float = math.nan
@@ -434,15 +435,12 @@ def ramp_from_zero(parameters, code):
 
 
 def wake_times(parameters, edges):
-    """The wake-up times (s) at codes 0 and 63 that put the model's first edge on the transistors'."""
-    wake = []
+    """The wake-up times (s) at codes 0 and 63 that put the model's first edge on the transistors'. A time
+    is negative where the transistors' first ramp runs faster than the settled one (code 63 at fast)."""
     for code, edge in zip((0, 63), edges):
-        time = edge - ramp_from_zero(parameters, code)
-        if time < 0:
-            raise BlockError(f"code {code}: the transistors' first edge at {edge * 1e6:.2f} us comes before the "
-                             f"model's first ramp from 0 V ends ({(edge - time) * 1e6:.2f} us)")
-        wake.append(time)
-    return tuple(wake)
+        if not edge > 0:
+            raise BlockError(f"code {code}: a first edge {edge:g} s after en")
+    return tuple(edge - ramp_from_zero(parameters, code) for code, edge in zip((0, 63), edges))
 
 
 def measure(setup, temp=None, vdd=None, prefix="model", first_edge=False):

@@ -2,8 +2,8 @@
 // charging and discharging currents into Ct, and each trip is followed by the trigger and buffer delay
 // before clk turns the ramp round. The trigger's switching steps vc towards the next ramp at each clk
 // edge, and as each half period starts the ramp's switch shares the charge of its source or sink node
-// with Ct. en low holds clk low and vc at 0 V at once; after en rises the first ramp starts from 0 V
-// once the wake-up time has passed. The parameters come from the block testbenches of
+// with Ct. en low holds clk low and vc at 0 V at once; after en rises the first ramp runs from 0 V and
+// is lengthened by the wake-up time. The parameters come from the block testbenches of
 // bench/model_blocks.py as plusargs, in volts, farads, amperes, coulombs and seconds, given one by one
 // or from a file named by +kusnap_params (model/params).
 `timescale 1ns / 1ps
@@ -141,8 +141,6 @@ module kusnap_model (
             current[IDIS_HI][group] = units(plusarg({"idis_hi_", group_name(group)}), kappa[IDIS_HI]);
         end
         if (!(ct > 0.0 && vlh < vhl)) $fatal(1, "kusnap_model: ct %g F, vlh %g V, vhl %g V", ct, vlh, vhl);
-        if (!(t_wake0 >= 0.0 && t_wake63 >= 0.0))
-            $fatal(1, "kusnap_model: wake-up times %g s and %g s", t_wake0, t_wake63);
 
         // mean currents at the end codes, between which the delays, steps and shared charges are drawn
         charge0 = (code_current(ICH_LO, 6'd0) + code_current(ICH_HI, 6'd0)) / 2.0;
@@ -197,11 +195,9 @@ module kusnap_model (
     real charge_lo, charge_hi, discharge_lo, discharge_hi, td, slope_current;
 
     task automatic run();
-        // wake-up: the reference and bias lines settle while Ct is held at vss
-        charge_lo = code_current(ICH_LO, trim);
-        charge_hi = code_current(ICH_HI, trim);
-        #(delay(t_wake0, t_wake63, (charge_lo + charge_hi) / 2.0, charge0, charge63) * 1.0e9);
-
+        real wake;
+        real wait_time;
+        logic first = 1'b1;
         forever begin
             // share the source node's charge, charge to vhl, then on at the current at vhl until clk rises
             charge_lo = code_current(ICH_LO, trim);
@@ -209,7 +205,18 @@ module kusnap_model (
             slope_current = (charge_lo + charge_hi) / 2.0;
             vc += between(q_ch0, q_ch63, slope_current, charge0, charge63) / ct;
             td = delay(td_rise0, td_rise63, slope_current, charge0, charge63);
-            #((ramp_time(vc, vhl, charge_lo, charge_hi) + td) * 1.0e9);
+            wait_time = ramp_time(vc, vhl, charge_lo, charge_hi) + td;
+
+            // The wake-up time lengthens the first ramp from 0 V while the reference and bias lines
+            // settle. It is negative where the transistors' first ramp runs faster than a settled one.
+            if (first) begin
+                wake = delay(t_wake0, t_wake63, slope_current, charge0, charge63);
+                if (!(wait_time + wake > 0.0))
+                    $fatal(1, "kusnap_model: a wake-up time of %g s leaves no first ramp of %g s", wake, wait_time);
+                wait_time += wake;
+                first = 1'b0;
+            end
+            #(wait_time * 1.0e9);
             vc = vhl + charge_hi * td / ct - between(step_top0, step_top63, slope_current, charge0, charge63);
             clk = 1'b1;
 

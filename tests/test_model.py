@@ -311,9 +311,21 @@ def test_ramp_from_zero_known_answer():
     assert model_blocks.ramp_from_zero(parameters, 63) == pytest.approx(CT * VHL / 26.75e-9, rel=1e-9)
 
 
-def test_wake_times_refuse_an_edge_before_the_ramp_ends():
+def test_a_first_ramp_faster_than_a_settled_one_gives_a_negative_wake_up():
+    parameters = ideal_parameters()
+    parameters.wake = model_blocks.wake_times(parameters, (80e-6, 15e-6))
+    assert parameters.wake[1] == pytest.approx(15e-6 - CT * VHL / 26.75e-9, rel=1e-9) and parameters.wake[1] < 0
+    assert model.enable_cases(parameters.plusargs(), 63).first_edges[0] == pytest.approx(15e-6, rel=1e-6)
+
+
+def test_wake_times_refuse_an_edge_at_en():
     with pytest.raises(model_blocks.BlockError):
-        model_blocks.wake_times(ideal_parameters(), (40e-6, 30e-6))
+        model_blocks.wake_times(ideal_parameters(), (80e-6, 0.0))
+
+
+def test_model_stops_on_a_wake_up_longer_than_its_first_ramp():
+    with pytest.raises(model.ModelError, match="exit code"):
+        model.enable_cases(woken((-60e-6, 0.0)).plusargs(), 0)
 
 
 @pytest.mark.parametrize("edges", [(80.0, 25.0), (25.0, 80.0)])
