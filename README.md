@@ -141,6 +141,52 @@ The planted fault `dac_trim45_swapped` (`tests/faults/dac_trim45_swapped.patch`)
 with trim4 and trim5 swapped, in the netlist and the layout alike, so LVS still passes; the model's
 64-code sweep in `model_agree` catches it in the row monotonic.
 
+## Using the model
+
+The model is the module `kusnap_model` in `model/kusnap_model.sv`, with `timescale 1ns / 1ps`. It is
+built and run with Verilator 5.046 (`--binary -Wno-ZERODLY`, because its delays are held in real
+variables).
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| en | input | logic | high runs the timer; low drives clk low and resets the ramp at once |
+| trim | input | logic [5:0] | trim code, bit 5 the MSB, read as each half period starts |
+| clk | output | logic | the clock, 0 or 1 |
+
+A corner is loaded with `+kusnap_params=model/params/CORNER.args` on the simulation's command line
+(`tt`, `slow` or `fast`). A file holds one `+name=value` a line in SI units, and `#` lines are comments.
+A plusarg given on the command line wins over the file, and a missing, repeated or unreadable parameter
+stops the simulation. `make model-params` rewrites the three files from a run of the model_params bench
+at each corner's own supply and temperature (ss, 0.57 V, 0 °C for slow, ff, 0.63 V, 70 °C for fast), and
+each file's first line names that run.
+
+When en rises, the first ramp runs from 0 V and is lengthened by a wake-up time, which the model_params
+bench sets so that the model's first rising edge falls on that of the transistors. The transistors' edge
+comes from a whole-timer deck that starts with en low and settled. The wake-up time is drawn between
+codes 0 and 63 in the inverse of the charging current, and is negative at code 63 at fast, where the
+first ramp runs faster than a settled one.
+
+| Corner | First edge after en, code 0 (µs) | Code 63 (µs) | f(0) (kHz) | f(63) (kHz) |
+|---|---|---|---|---|
+| tt | 93.0 | 27.4 | 22.40 | 52.90 |
+| slow | 91.6 | 42.2 | 17.10 | 35.73 |
+| fast | 59.7 | 20.6 | 29.34 | 71.03 |
+
+The figures are from `make model-params` (model, run from the parameter files that it wrote, which come
+from the drawn blocks extracted and the ramp, buffer and flop from their schematics). The transistors'
+first edges agree to the printed 0.0001 % (row model_first_edge_error), and the en cases see no clk
+edge and no clk high while en is low (row model_en_stop). After en has been low for 1 ms, the
+transistors' first edge comes earlier: the startup bench reads 80.4 and 25.4 µs at tt and 77.3 and
+40.9 µs at slow (row first_edge, `signoff sim signoff/kusnap.toml startup` at each corner, same netlists).
+
+The model leaves out:
+
+- noise and jitter (the estimate is in the period jitter section),
+- supply and temperature changes, because each file holds one supply and temperature,
+- mismatch, because the files hold the nominal part,
+- a first edge that depends on how long en was low,
+- the current drawn, the clk edge times and the 1.8 V clock output.
+
 ## Recalibration engine
 
 `rtl/kusnap_cal.sv` runs the production procedure in the radio's 1.8 V domain on the crystal clock: it
