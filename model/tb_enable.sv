@@ -1,7 +1,4 @@
-// en cases at one code (+code, default 0): en low before the first rise, en falling in a high and in a
-// low phase of clk, and a 1 us low pulse. Each rise of en prints the time to the first rising clk edge
-// in ns. Rising edges while en is low, samples of clk high while en is low, and falls of en that leave clk
-// high 1 ps later are counted.
+// en cases at one code (+code, default 0), read by bench/model.py
 `timescale 1ns / 1ps
 
 module tb_enable;
