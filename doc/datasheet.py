@@ -121,6 +121,8 @@ FIGURES = {
     "jitter_ppm": Figure("period_jitter_relative", ".0f"),
     "noise_vhl": Figure("trigger_noise_vhl", ".0f"),
     "noise_vlh": Figure("trigger_noise_vlh", ".0f"),
+    "ramp_noise_charge": Figure("ramp_noise_charge", ".0f"),
+    "ramp_noise_discharge": Figure("ramp_noise_discharge", ".0f"),
     "en_vil": Figure("en_input_low", ".0f"),
     "en_vih": Figure("en_input_high", ".0f"),
     "trim_vil": Figure("trim_input_low", ".0f"),

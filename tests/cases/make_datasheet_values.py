@@ -48,6 +48,8 @@ OWN = {
     "period_jitter_relative": ((477.0, 412.0, 692.0), "ppm"),
     "trigger_noise_vhl": ((153.0, 171.0, 140.0), "uV"),
     "trigger_noise_vlh": ((117.0, 128.0, 109.0), "uV"),
+    "ramp_noise_charge": ((121.0, 104.0, 128.0), "uV"),
+    "ramp_noise_discharge": ((238.0, 215.0, 259.0), "uV"),
     "en_input_low": ((309.4, 281.0, 322.5), "mV"),
     "en_input_high": ((428.7, 415.2, 440.1), "mV"),
     "trim_input_low": ((195.1, 201.4, 170.3), "mV"),
