@@ -71,8 +71,9 @@ crossings: layout
 
 # the whole timer under mismatch at the trim insertion, 24 samples at slow and fast, once, outside CI
 spread: layout
+	echo "# written by make spread: signoff sim spread/kusnap_spread.toml bracket, slow and fast, 24 samples, extracted core" > spread/last_run.txt
 	signoff sim spread/kusnap_spread.toml bracket --corner slow,fast --samples 24 --at temp=27 --at vdd=0.6 \
-		-j $(JOBS) --out build/spread > spread/last_run.txt; echo "signoff sim exit $$?" >> spread/last_run.txt
+		-j $(JOBS) --out build/spread >> spread/last_run.txt; echo "signoff sim exit $$?" >> spread/last_run.txt
 	cat spread/last_run.txt
 
 # the datasheet from a whole sign-off run of this tree (RUN=build/signoff/kusnap after make signoff)
