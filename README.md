@@ -116,7 +116,9 @@ less a compression term that the reading at code 63 sets: at low supply the sum 
 the whole DAC by up to 6 %, because the units near the edge of saturation as their drain line drops.
 
 Its parameters come from three short block testbenches of the transistors (`bench/model_blocks.py`, with
-the extracted core), run by the model's own command testbench at the same corner and mismatch sample:
+the extracted core), run by the model's own command testbench at the same corner and mismatch sample. A
+fourth, the wake deck of the whole timer that sets the first edge after en (see Using the model), runs
+only in the model_params bench:
 
 | Testbench | Circuit | Parameters |
 |---|---|---|
@@ -260,7 +262,7 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 | ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 13.3 to 21.4 | 4.2 to 7.4 | 38.3 to 53.6 |
 | ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 29.4 to 35.0 | 23.3 to 27.8 | 50.6 to 73.5 |
 | ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −2381 | −1975 | −3211 |
-| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 22.2 and 477 | 19.6 and 412 | 25.9 and 692 |
+| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 37.5 and 804 | 34.0 and 716 | 39.1 and 1045 |
 | rtc | resistor at 70 °C and at 0 °C over 25 °C (p), resistor alone | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
 Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slow and fast the figure
@@ -304,15 +306,27 @@ which the trigger's own roll-off limits, and the output noise over the gain at 1
 input-referred noise at that trip. Each trip's timing error is that noise over the slope of vc there,
 which is the code 0 charging current at VHL or discharging current at VLH (reference, DAC and ramp with
 vc held at the trip) over Ct. Ct is read from a 1 kHz ac run on the ramp's vc node with its sources
-off, so it includes the switches and the source node. The two trips are taken as independent and added
-in quadrature, and the ppm figure is taken against the period equation without delays, which reads
-46.6 µs at tt against the 44.5 µs of bracket.
+off, so it includes the switches and the source node.
 
-| Corner | Noise at VHL and VLH (µV rms) | Ich and Idis (nA) | Ct (pF) | Jitter (ns rms) | Jitter (ppm) |
-|---|---|---|---|---|---|
-| tt | 153 and 117 | 9.72 and 10.10 | 1.134 | 22.2 | 477 |
-| slow | 127 and 108 | 10.64 and 10.93 | 1.266 | 19.6 | 412 |
-| fast | 205 and 151 | 9.95 and 9.98 | 1.014 | 25.9 | 692 |
+The source's and sink's own drain-current noise, with their switches, comes from a `.noise` run of the
+ramp at the operating point of the currents testbench, with the bias lines held by noiseless sources.
+Its density on the source or sink node is integrated against sin²(πfT)/(πf)² over each half period T of
+the period equation, which gives the charge that the noise adds to Ct by the time of the trip, and that
+charge over Ct over the slope is the trip's timing error. The noise of the reference and the DAC is left
+out, because it is slow against the period. The four parts are taken as independent and added in
+quadrature, and the ppm figure is taken against the period equation without delays, which reads
+46.6 µs at tt against the 44.5 µs of bracket. The estimate is not checked against a transient with
+injected noise.
+
+| Corner | Trigger noise at VHL and VLH (µV rms) | Ramp noise on Ct, charge and discharge halves (µV rms) | Ich and Idis (nA) | Ct (pF) | Jitter (ns rms) | Jitter (ppm) |
+|---|---|---|---|---|---|---|
+| tt | 153 and 117 | 121 and 238 | 9.72 and 10.10 | 1.134 | 37.5 | 804 |
+| slow | 127 and 108 | 104 and 215 | 10.64 and 10.93 | 1.266 | 34.0 | 716 |
+| fast | 205 and 151 | 128 and 258 | 9.95 and 9.98 | 1.014 | 39.1 | 1045 |
+
+The figures come from `signoff sim signoff/kusnap.toml jitter --corner tt,slow,fast` (extracted core).
+At tt the four parts are 17.9 and 13.2 ns from the trigger at VHL and VLH and 14.1 and 26.7 ns from the
+charging and discharging halves. Without the ramp devices the estimate read 22.2 ns at tt.
 
 At tt, a bias 1, 5 or 10 mV short of the trips gives 152, 176 and 208 µV at VHL and 121, 108 and 103 µV
 at VLH. Starting the noise band at 100 Hz or 10 kHz moves both by about 1 %, so flicker noise is not the
