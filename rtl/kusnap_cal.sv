@@ -1,7 +1,9 @@
 module kusnap_cal #(
     parameter int WINDOW       = 2_000_000,
     parameter int SETTLE       = 4096,
-    parameter int TARGET_COUNT = 2000
+    parameter int TARGET_COUNT = 2000,
+    parameter int WRITE_CYCLES = 128,
+    parameter int DEBOUNCE     = 16
 ) (
     input  logic       xtal_clk,
     input  logic       rst_n,
@@ -18,134 +20,177 @@ module kusnap_cal #(
 
     // a count saturates at about four times the target, and a saturated count is garbled
     localparam int CW = $clog2(TARGET_COUNT) + 2;
-    localparam int YW = CW + 16;
-    localparam int WW = 3 * CW + 32;
-    localparam int TW = $clog2((WINDOW > SETTLE ? WINDOW : SETTLE) + 1);
 
-    localparam logic [CW-1:0] TARGET    = CW'(TARGET_COUNT);
-    localparam logic [CW-1:0] COUNT_MAX = '1;
+    // D(x) = 2772 n63 + x G lies below 2772 * 2.5 * target, and every product stays below 2^(W - 2)
+    localparam int DW = $clog2(6930 * TARGET_COUNT + 1);
+    localparam int MW = DW > 19 ? DW : 19;
+    localparam int W  = CW + 2 * DW + 3;
+    localparam int LONGEST = WINDOW > SETTLE ? (WINDOW > WRITE_CYCLES ? WINDOW : WRITE_CYCLES)
+                                             : (SETTLE > WRITE_CYCLES ? SETTLE : WRITE_CYCLES);
+    localparam int TW = $clog2(LONGEST + 1);
+    localparam int DEBOUNCE_BITS = $clog2(DEBOUNCE);
 
-    // period equation constants: 44 base units, 107 = 44 + 63
-    localparam logic signed [WW-1:0] NUM_FACTOR  = WW'(4708 * TARGET_COUNT);
-    localparam logic signed [WW-1:0] DEN_FACTOR  = WW'(107 * TARGET_COUNT);
-    localparam logic signed [YW-1:0] STEP_FACTOR = YW'(44 * 63 * 107);
+    localparam logic [CW-1:0] TARGET      = CW'(TARGET_COUNT);
+    localparam logic [CW-1:0] COUNT_MAX   = '1;
+    localparam logic [CW-1:0] FIRST_LOW   = CW'(TARGET_COUNT - TARGET_COUNT * 12 / 100);
+    localparam logic [CW-1:0] FIRST_HIGH  = CW'(TARGET_COUNT + TARGET_COUNT * 12 / 100);
+    localparam logic [CW-1:0] KEPT_LOW    = CW'(TARGET_COUNT - TARGET_COUNT * 15 / 1000);
+    localparam logic [CW-1:0] KEPT_HIGH   = CW'(TARGET_COUNT + TARGET_COUNT * 15 / 1000);
+    localparam logic [CW:0]   TWICE_TARGET = (CW+1)'(2 * TARGET_COUNT);
+
+    localparam int MAX_STEPS = 3;
 
     typedef enum logic [4:0] {
         IDLE,
         SETTLING,
         COUNTING,
         STORE,
+        CHECK_FIRST,
         CHECK_ENDS,
         MATH,
-        MATH_DONE,
-        DIVIDE_PREP,
+        MATH_RUN,
+        DIVIDE_LOAD,
         DIVIDE,
+        PROBE_HERE,
+        CHECK_HERE,
+        NEXT,
+        CHECK_OTHER,
         CHOOSE,
-        CHECK_MIDDLE,
-        CHECK_BRACKET,
-        CHECK_STEP,
-        CHECK_KEPT,
-        ACCEPT,
-        WRITE,
-        RELEASE,
+        WRITE_SETUP,
+        WRITE_PULSE,
+        WRITE_HOLD,
         FAIL,
-        FINISH_DONE,
-        FINISH_FAILED
+        RELEASE
     } state_t;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
+        PROBE_TRIM,
         PROBE_FIRST,
         PROBE_LAST,
-        PROBE_MIDDLE,
+        PROBE_CODE,
         PROBE_NEIGHBOUR
     } probe_t;
 
-    typedef enum logic [1:0] {
-        PASS_INTERPOLATE,
-        PASS_STEP,
-        PASS_KEPT
-    } pass_t;
+    typedef enum logic [2:0] {
+        OP_MUL,
+        OP_HOLD_A,
+        OP_HOLD_B,
+        OP_FAIL_POSITIVE,
+        OP_FAIL_NEGATIVE,
+        OP_END
+    } kind_t;
 
-    typedef enum logic [1:0] {
-        DEST_KN,
-        DEST_DA,
-        DEST_DB,
-        DEST_PR
-    } dest_t;
+    typedef enum logic [2:0] {
+        X_FIRST,
+        X_LAST,
+        X_SPAN,
+        X_ACC,
+        X_HOLD_A
+    } x_t;
 
-    typedef enum logic [1:0] {
-        OP_LOAD,
-        OP_ADD,
-        OP_SUB
-    } op_t;
+    typedef enum logic [4:0] {
+        Y_SHORT,
+        Y_SPAN,
+        Y_LAST,
+        Y_STEP,
+        Y_CODE,
+        Y_HOLD_B,
+        Y_1,
+        Y_2,
+        Y_3,
+        Y_44,
+        Y_63,
+        Y_126,
+        Y_2772,
+        Y_5607,
+        Y_107_TARGET,
+        Y_214_TARGET,
+        Y_296604
+    } y_t;
+
+    localparam logic [4:0] PROGRAM_INTERPOLATE = 5'd0;
+    localparam logic [4:0] PROGRAM_STEP        = 5'd8;
 
     state_t state;
     probe_t probe;
-    pass_t  pass;
 
     logic [TW-1:0] timer;
     logic [CW-1:0] edges;
-
     logic [CW-1:0] count_first;
     logic [CW-1:0] count_last;
-    logic [CW-1:0] count_middle;
-    logic [CW-1:0] count_neighbour;
-    logic [5:0]    code_middle;
-    logic [5:0]    code_neighbour;
-    logic [5:0]    code_kept;
-
-    logic signed [WW-1:0] reg_kn;
-    logic signed [WW-1:0] reg_da;
-    logic signed [WW-1:0] reg_db;
-    logic signed [WW-1:0] reg_pr;
-
-    logic [3:0]    step;
-    logic          mul_running;
-    logic signed [WW-1:0] mul_multiplicand;
-    logic [YW-1:0] mul_multiplier;
-    logic signed [WW-1:0] mul_product;
-
-    logic [6:0]    pair_code;
-    logic [CW+1:0] pair_factor;
-    logic [7:0]    quotient;
-    logic [2:0]    divide_bit;
+    logic [CW-1:0] count_here;
+    logic [CW-1:0] count_other;
+    logic [5:0]    code;
+    logic [1:0]    steps;
+    logic          up;
     logic          clamped;
+    logic          accepted;
+    logic [4:0]    pc;
 
-    // sleep clock synchroniser and edge detect
-    logic [2:0] sleep_sync;
-    logic       sleep_rise;
+    // reset release
+    logic [1:0] reset_sync;
+    logic       reset_n;
 
     always_ff @(posedge xtal_clk or negedge rst_n) begin
-        if (!rst_n) sleep_sync <= '0;
-        else        sleep_sync <= {sleep_sync[1:0], sleep_clk};
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign sleep_rise = sleep_sync[1] & ~sleep_sync[2];
+    assign reset_n = reset_sync[1];
+
+    // sleep clock synchroniser and debounce
+    // A level is taken only after DEBOUNCE equal samples, because a slow CLK edge sampled at 32 MHz
+    // can toggle the synchroniser more than once and count a period twice.
+    logic [1:0]               sleep_sync;
+    logic                     sleep_level;
+    logic [DEBOUNCE_BITS-1:0] sleep_same;
+    logic                     sleep_settled;
+    logic                     sleep_rise;
+
+    assign sleep_settled = sleep_same == DEBOUNCE_BITS'(DEBOUNCE - 1);
+    assign sleep_rise    = sleep_settled && sleep_sync[1] && !sleep_level;
+
+    always_ff @(posedge xtal_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sleep_sync  <= '0;
+            sleep_level <= 1'b0;
+            sleep_same  <= '0;
+        end else begin
+            sleep_sync <= {sleep_sync[0], sleep_clk};
+            if (sleep_sync[1] == sleep_level) begin
+                sleep_same <= '0;
+            end else if (sleep_settled) begin
+                sleep_level <= sleep_sync[1];
+                sleep_same  <= '0;
+            end else begin
+                sleep_same <= sleep_same + 1'b1;
+            end
+        end
+    end
 
     // count arithmetic
     logic [CW-1:0] span;
-    logic [CW-1:0] below;
-    logic [CW-1:0] above;
+    logic [CW-1:0] shortfall;
     logic [CW-1:0] measured_step;
-    logic [CW-1:0] error_middle;
-    logic [CW-1:0] error_neighbour;
-    logic          middle_nearer;
-
-    assign span            = count_last - count_first;
-    assign below           = count_middle < count_neighbour ? count_middle : count_neighbour;
-    assign above           = count_middle < count_neighbour ? count_neighbour : count_middle;
-    assign measured_step   = above - below;
-    assign error_middle    = count_middle > TARGET ? count_middle - TARGET : TARGET - count_middle;
-    assign error_neighbour = count_neighbour > TARGET ? count_neighbour - TARGET : TARGET - count_neighbour;
-    assign middle_nearer   = error_middle <= error_neighbour;
-
-    logic [5:0] neighbour_code;
-    assign neighbour_code = count_middle < TARGET ? code_middle + 6'd1 : code_middle - 6'd1;
-
-    // f(63) / f(0) from 2.0 to 2.5
+    logic [5:0]    neighbour;
+    logic [5:0]    low_code;
+    logic [CW:0]   pair_sum;
+    logic          here_nearer;
+    logic [CW-1:0] kept_count;
     logic [CW+2:0] twice_last;
     logic [CW+2:0] twice_first;
     logic [CW+2:0] five_first;
+
+    assign span          = count_last - count_first;
+    assign shortfall         = TARGET - count_first;
+    assign measured_step = up ? count_other - count_here : count_here - count_other;
+    assign neighbour     = up ? code + 6'd1 : code - 6'd1;
+    assign low_code      = up ? code : neighbour;
+    assign pair_sum      = {1'b0, count_here} + {1'b0, count_other};
+    assign here_nearer   = up ? pair_sum >= TWICE_TARGET : pair_sum <= TWICE_TARGET;
+    assign kept_count    = here_nearer ? count_here : count_other;
+
+    // f(63) / f(0) from 2.0 to 2.5
     assign twice_last  = {2'b00, count_last, 1'b0};
     assign twice_first = {2'b00, count_first, 1'b0};
     assign five_first  = {1'b0, count_first, 2'b00} + (CW+3)'(count_first);
@@ -154,144 +199,149 @@ module kusnap_cal #(
         garbled = count == '0 || count == COUNT_MAX;
     endfunction
 
-    // multiply program
-    // D(x) = 63 * n63 * (44 + x) - 107 * x * (n63 - n0) is the period equation's denominator at code x,
-    // and the predicted step between codes x and x + 1 is KN / (D(x) * D(x + 1)), KN = 296604 * n0 * n63 * (n63 - n0)
-    logic signed [WW-1:0] program_x;
-    logic signed [YW-1:0] program_y;
-    dest_t                program_dest;
-    op_t                  program_op;
-    logic                 program_last;
-    logic [7:0]           pair_next;
-
-    assign pair_next = {1'b0, pair_code} + 8'd1;
+    // programs
+    // interpolation: code + 44 = round(num / den), num = 4708 N span, den = 107 N span - 63 P, P = n63 (N - n0),
+    // leaves 2 num - 89 den = 5607 P - 107 N span in acc and 2 den in hold_a for the subtraction loop.
+    // step check: D(x) = 2772 n63 + x G with G = 63 n0 - 44 span, E = m D(x) D(x + 1) and
+    // KN = 296604 n0 n63 span, and the measured step m must satisfy KN <= 2 E <= 4 KN.
+    kind_t kind;
+    x_t    x_select;
+    y_t    y_select;
+    logic  clear;
+    logic  subtract;
 
     always_comb begin
-        program_x    = '0;
-        program_y    = '0;
-        program_dest = DEST_KN;
-        program_op   = OP_LOAD;
-        program_last = 1'b0;
-        case (step)
-            4'd0: begin
-                program_x    = NUM_FACTOR;
-                program_y    = YW'(span);
-                program_dest = DEST_DA;
+        kind     = OP_MUL;
+        x_select = X_ACC;
+        y_select = Y_1;
+        clear    = 1'b1;
+        subtract = 1'b0;
+        case (pc)
+            5'd0:  begin x_select = X_LAST;   y_select = Y_SHORT; end
+            5'd1:  begin x_select = X_ACC;    y_select = Y_126;   subtract = 1'b1; end
+            5'd2:  begin x_select = X_SPAN;   y_select = Y_214_TARGET; clear = 1'b0; end
+            5'd3:  kind = OP_HOLD_A;
+            5'd4:  begin x_select = X_LAST;   y_select = Y_SHORT; end
+            5'd5:  begin x_select = X_ACC;    y_select = Y_5607;  end
+            5'd6:  begin x_select = X_SPAN;   y_select = Y_107_TARGET; clear = 1'b0; subtract = 1'b1; end
+            5'd7:  kind = OP_END;
+
+            5'd8:  begin x_select = X_FIRST;  y_select = Y_63;    end
+            5'd9:  begin x_select = X_SPAN;   y_select = Y_44;    clear = 1'b0; subtract = 1'b1; end
+            5'd10: kind = OP_HOLD_A;
+            5'd11: begin x_select = X_HOLD_A; y_select = Y_CODE;  end
+            5'd12: begin x_select = X_LAST;   y_select = Y_2772;  clear = 1'b0; end
+            5'd13: kind = OP_HOLD_B;
+            5'd14: begin x_select = X_HOLD_A; y_select = Y_1;     clear = 1'b0; end
+            5'd15: begin x_select = X_ACC;    y_select = Y_HOLD_B; end
+            5'd16: begin x_select = X_ACC;    y_select = Y_STEP;  end
+            5'd17: kind = OP_HOLD_A;
+            5'd18: begin x_select = X_FIRST;  y_select = Y_LAST;  end
+            5'd19: begin x_select = X_ACC;    y_select = Y_SPAN;  end
+            5'd20: begin x_select = X_ACC;    y_select = Y_296604; end
+            5'd21: begin x_select = X_HOLD_A; y_select = Y_2;     clear = 1'b0; subtract = 1'b1; end
+            5'd22: kind = OP_FAIL_POSITIVE;
+            5'd23: begin x_select = X_ACC;    y_select = Y_2;     end
+            5'd24: begin x_select = X_HOLD_A; y_select = Y_3;     clear = 1'b0; end
+            5'd25: kind = OP_FAIL_NEGATIVE;
+            default: kind = OP_END;
+        endcase
+    end
+
+    // shared datapath: one adder, shift-add multiply and the subtraction loop
+    logic signed [W-1:0] acc;
+    logic signed [W-1:0] multiplicand;
+    logic signed [W-1:0] hold_a;
+    logic [MW-1:0]       hold_b;
+    logic [MW-1:0]       multiplier;
+    logic                add_subtract;
+    logic signed [W-1:0] sum;
+    logic signed [W-1:0] x_value;
+    logic [MW-1:0]       y_value;
+
+    assign sum = acc + (add_subtract ? ~multiplicand : multiplicand) + W'(add_subtract);
+
+    always_comb begin
+        case (x_select)
+            X_FIRST:  x_value = W'(count_first);
+            X_LAST:   x_value = W'(count_last);
+            X_SPAN:   x_value = W'(span);
+            X_HOLD_A: x_value = hold_a;
+            default:  x_value = acc;
+        endcase
+        case (y_select)
+            Y_SHORT:      y_value = MW'(shortfall);
+            Y_SPAN:       y_value = MW'(span);
+            Y_LAST:       y_value = MW'(count_last);
+            Y_STEP:       y_value = MW'(measured_step);
+            Y_CODE:       y_value = MW'(low_code);
+            Y_HOLD_B:     y_value = hold_b;
+            Y_2:          y_value = MW'(2);
+            Y_3:          y_value = MW'(3);
+            Y_44:         y_value = MW'(44);
+            Y_63:         y_value = MW'(63);
+            Y_126:        y_value = MW'(126);
+            Y_2772:       y_value = MW'(2772);
+            Y_5607:       y_value = MW'(5607);
+            Y_107_TARGET: y_value = MW'(107 * TARGET_COUNT);
+            Y_214_TARGET: y_value = MW'(214 * TARGET_COUNT);
+            Y_296604:     y_value = MW'(296604);
+            default:      y_value = MW'(1);
+        endcase
+    end
+
+    // the datapath needs no reset: every register is loaded before it is read
+    always_ff @(posedge xtal_clk) begin
+        case (state)
+            MATH: begin
+                if (kind == OP_MUL) begin
+                    multiplicand <= x_value;
+                    multiplier   <= y_value;
+                    if (clear) acc <= '0;
+                end
+                if (kind == OP_HOLD_A) hold_a <= acc;
+                if (kind == OP_HOLD_B) hold_b <= acc[MW-1:0];
             end
-            4'd1: begin
-                program_x    = DEN_FACTOR;
-                program_y    = YW'(span);
-                program_dest = DEST_DB;
+            MATH_RUN: begin
+                if (multiplier[0]) acc <= sum;
+                multiplicand <= multiplicand <<< 1;
+                multiplier   <= multiplier >> 1;
             end
-            4'd2: begin
-                program_x    = WW'(count_last) * WW'(63);
-                program_y    = YW'(TARGET - count_first);
-                program_dest = DEST_DB;
-                program_op   = OP_SUB;
-                program_last = 1'b1;
-            end
-            4'd3: begin
-                program_x    = WW'(count_first);
-                program_y    = YW'(count_last);
-            end
-            4'd4: begin
-                program_x    = reg_kn;
-                program_y    = YW'(span);
-            end
-            4'd5: begin
-                program_x    = reg_kn;
-                program_y    = STEP_FACTOR;
-            end
-            4'd6: begin
-                program_x    = WW'(count_last);
-                program_y    = YW'(2772) - YW'(44) * YW'(pair_code);
-                program_dest = DEST_DA;
-            end
-            4'd7: begin
-                program_x    = WW'(count_first);
-                program_y    = YW'(107) * YW'(pair_code);
-                program_dest = DEST_DA;
-                program_op   = OP_ADD;
-            end
-            4'd8: begin
-                program_x    = WW'(count_last);
-                program_y    = YW'(2772) - YW'(44) * YW'(pair_next);
-                program_dest = DEST_DB;
-            end
-            4'd9: begin
-                program_x    = WW'(count_first);
-                program_y    = YW'(107) * YW'(pair_next);
-                program_dest = DEST_DB;
-                program_op   = OP_ADD;
-            end
-            4'd10: begin
-                program_x    = reg_da;
-                program_y    = YW'(reg_db);
-                program_dest = DEST_PR;
-            end
-            4'd11: begin
-                program_x    = reg_pr;
-                program_y    = YW'(pair_factor);
-                program_dest = DEST_PR;
-                program_last = 1'b1;
-            end
+            DIVIDE_LOAD: multiplicand <= hold_a;
+            DIVIDE:      if (!acc[W-1] && code != 6'd63) acc <= sum;
             default: ;
         endcase
     end
 
-    // register update after each product
-    logic signed [WW-1:0] program_old;
-    logic signed [WW-1:0] program_result;
-
     always_comb begin
-        case (program_dest)
-            DEST_KN: program_old = reg_kn;
-            DEST_DA: program_old = reg_da;
-            DEST_DB: program_old = reg_db;
-            default: program_old = reg_pr;
-        endcase
-        case (program_op)
-            OP_ADD:  program_result = program_old + mul_product;
-            OP_SUB:  program_result = program_old - mul_product;
-            default: program_result = mul_product;
-        endcase
+        add_subtract = 1'b1;
+        if (state == MATH_RUN) add_subtract = subtract;
     end
 
-    always_ff @(posedge xtal_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state           <= IDLE;
-            probe           <= PROBE_FIRST;
-            pass            <= PASS_INTERPOLATE;
-            timer           <= '0;
-            edges           <= '0;
-            count_first     <= '0;
-            count_last      <= '0;
-            count_middle    <= '0;
-            count_neighbour <= '0;
-            code_middle     <= '0;
-            code_neighbour  <= '0;
-            code_kept       <= '0;
-            reg_kn          <= '0;
-            reg_da          <= '0;
-            reg_db          <= '0;
-            reg_pr          <= '0;
-            step            <= '0;
-            mul_running     <= 1'b0;
-            mul_multiplicand <= '0;
-            mul_multiplier  <= '0;
-            mul_product     <= '0;
-            pair_code       <= '0;
-            pair_factor     <= '0;
-            quotient        <= '0;
-            divide_bit      <= '0;
-            clamped         <= 1'b0;
-            cal_code        <= '0;
-            cal_override    <= 1'b0;
-            cal_write       <= 1'b0;
-            busy            <= 1'b0;
-            done            <= 1'b0;
-            failed          <= 1'b0;
-            out_of_range    <= 1'b0;
+    // control
+    always_ff @(posedge xtal_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state        <= IDLE;
+            probe        <= PROBE_TRIM;
+            timer        <= '0;
+            edges        <= '0;
+            count_first  <= '0;
+            count_last   <= '0;
+            count_here   <= '0;
+            count_other  <= '0;
+            code         <= '0;
+            steps        <= '0;
+            up           <= 1'b0;
+            clamped      <= 1'b0;
+            accepted     <= 1'b0;
+            pc           <= '0;
+            cal_code     <= '0;
+            cal_override <= 1'b0;
+            cal_write    <= 1'b0;
+            busy         <= 1'b0;
+            done         <= 1'b0;
+            failed       <= 1'b0;
+            out_of_range <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -300,10 +350,9 @@ module kusnap_cal #(
                         failed       <= 1'b0;
                         out_of_range <= 1'b0;
                         clamped      <= 1'b0;
+                        accepted     <= 1'b0;
                         busy         <= 1'b1;
-                        cal_override <= 1'b1;
-                        cal_code     <= 6'd0;
-                        probe        <= PROBE_FIRST;
+                        probe        <= PROBE_TRIM;
                         timer        <= TW'(SETTLE);
                         state        <= SETTLING;
                     end
@@ -328,214 +377,223 @@ module kusnap_cal #(
 
                 STORE: begin
                     case (probe)
+                        PROBE_TRIM: state <= CHECK_FIRST;
                         PROBE_FIRST: begin
                             count_first <= edges;
-                            cal_code    <= 6'd63;
-                            probe       <= PROBE_LAST;
-                            timer       <= TW'(SETTLE);
-                            state       <= SETTLING;
+                            if (garbled(edges)) begin
+                                state <= FAIL;
+                            end else begin
+                                cal_code <= 6'd63;
+                                probe    <= PROBE_LAST;
+                                timer    <= TW'(SETTLE);
+                                state    <= SETTLING;
+                            end
                         end
                         PROBE_LAST: begin
                             count_last <= edges;
                             state      <= CHECK_ENDS;
                         end
-                        PROBE_MIDDLE: begin
-                            count_middle <= edges;
-                            state        <= CHECK_MIDDLE;
+                        PROBE_CODE: begin
+                            count_here <= edges;
+                            state      <= CHECK_HERE;
                         end
                         default: begin
-                            count_neighbour <= edges;
-                            state           <= CHECK_BRACKET;
+                            count_other <= edges;
+                            state       <= CHECK_OTHER;
                         end
                     endcase
                 end
 
-                // end codes
-                CHECK_ENDS: begin
-                    if (garbled(count_first) || garbled(count_last) || count_last <= count_first) begin
-                        state <= FAIL;
-                    end else if ((CW+3)'(count_last) < twice_first || twice_last > five_first) begin
-                        state <= FAIL;
-                    end else if (TARGET < count_first) begin
-                        clamped   <= 1'b1;
-                        code_kept <= 6'd0;
-                        state     <= ACCEPT;
-                    end else if (TARGET > count_last) begin
-                        clamped   <= 1'b1;
-                        code_kept <= 6'd63;
-                        state        <= ACCEPT;
-                    end else begin
-                        pass  <= PASS_INTERPOLATE;
-                        step  <= 4'd0;
-                        state <= MATH;
-                    end
-                end
-
-                // shift-and-add multiplier running the program from step
-                MATH: begin
-                    if (!mul_running) begin
-                        mul_running <= 1'b1;
-                        mul_product <= '0;
-                        if (program_y < 0) begin
-                            mul_multiplicand <= -program_x;
-                            mul_multiplier   <= -program_y;
-                        end else begin
-                            mul_multiplicand <= program_x;
-                            mul_multiplier   <= program_y;
-                        end
-                    end else if (mul_multiplier != '0) begin
-                        if (mul_multiplier[0]) mul_product <= mul_product + mul_multiplicand;
-                        mul_multiplicand <= mul_multiplicand <<< 1;
-                        mul_multiplier   <= mul_multiplier >> 1;
-                    end else begin
-                        mul_running <= 1'b0;
-                        case (program_dest)
-                            DEST_KN: reg_kn <= program_result;
-                            DEST_DA: reg_da <= program_result;
-                            DEST_DB: reg_db <= program_result;
-                            default: reg_pr <= program_result;
-                        endcase
-                        if (program_last) state <= MATH_DONE;
-                        else              step  <= step + 1'b1;
-                    end
-                end
-
-                MATH_DONE: begin
-                    case (pass)
-                        PASS_INTERPOLATE: state <= DIVIDE_PREP;
-                        PASS_STEP:        state <= CHECK_STEP;
-                        default:          state <= CHECK_KEPT;
-                    endcase
-                end
-
-                // code + 44 = round(num / den), as floor((2 num + den) / (2 den)), 8 quotient bits
-                DIVIDE_PREP: begin
-                    if (reg_db <= 0) begin
+                // the code already on TRIM was trimmed within 1.5 % and drifts at most 10 %
+                CHECK_FIRST: begin
+                    if (edges < FIRST_LOW || edges > FIRST_HIGH) begin
                         state <= FAIL;
                     end else begin
-                        reg_da     <= (reg_da <<< 1) + reg_db;
-                        reg_db     <= reg_db <<< 8;
-                        quotient   <= '0;
-                        divide_bit <= 3'd7;
-                        state      <= DIVIDE;
-                    end
-                end
-
-                DIVIDE: begin
-                    if (reg_da >= reg_db) begin
-                        reg_da               <= reg_da - reg_db;
-                        quotient[divide_bit] <= 1'b1;
-                    end
-                    reg_db <= reg_db >>> 1;
-                    if (divide_bit == 3'd0) state <= CHOOSE;
-                    else                    divide_bit <= divide_bit - 1'b1;
-                end
-
-                // the end codes keep their readings, so a neighbour never leaves the range
-                CHOOSE: begin
-                    if (quotient <= 8'd44) begin
-                        code_middle  <= 6'd0;
-                        count_middle <= count_first;
-                        state        <= CHECK_MIDDLE;
-                    end else if (quotient >= 8'd107) begin
-                        code_middle  <= 6'd63;
-                        count_middle <= count_last;
-                        state        <= CHECK_MIDDLE;
-                    end else begin
-                        code_middle  <= 6'(quotient - 8'd44);
-                        cal_code     <= 6'(quotient - 8'd44);
-                        probe        <= PROBE_MIDDLE;
+                        cal_override <= 1'b1;
+                        cal_code     <= 6'd0;
+                        probe        <= PROBE_FIRST;
                         timer        <= TW'(SETTLE);
                         state        <= SETTLING;
                     end
                 end
 
-                CHECK_MIDDLE: begin
-                    if (garbled(count_middle)) begin
+                // end codes
+                CHECK_ENDS: begin
+                    if (garbled(count_last) || count_last <= count_first) begin
                         state <= FAIL;
-                    end else if (count_middle == TARGET) begin
-                        code_kept <= code_middle;
-                        state     <= ACCEPT;
-                    end else if (neighbour_code == 6'd0 || neighbour_code == 6'd63) begin
-                        code_neighbour  <= neighbour_code;
-                        count_neighbour <= neighbour_code == 6'd0 ? count_first : count_last;
-                        state           <= CHECK_BRACKET;
+                    end else if ((CW+3)'(count_last) < twice_first || twice_last > five_first) begin
+                        state <= FAIL;
+                    end else if (TARGET < count_first) begin
+                        clamped  <= 1'b1;
+                        cal_code <= 6'd0;
+                        timer    <= TW'(WRITE_CYCLES - 1);
+                        state    <= WRITE_SETUP;
+                    end else if (TARGET > count_last) begin
+                        clamped  <= 1'b1;
+                        cal_code <= 6'd63;
+                        timer    <= TW'(WRITE_CYCLES - 1);
+                        state    <= WRITE_SETUP;
                     end else begin
-                        code_neighbour <= neighbour_code;
-                        cal_code       <= neighbour_code;
-                        probe          <= PROBE_NEIGHBOUR;
-                        timer          <= TW'(SETTLE);
-                        state          <= SETTLING;
+                        pc    <= PROGRAM_INTERPOLATE;
+                        state <= MATH;
                     end
                 end
 
-                // neighbour checks
-                CHECK_BRACKET: begin
-                    if (garbled(count_neighbour) || below > TARGET || above < TARGET) begin
-                        state <= FAIL;
-                    end else begin
-                        pair_code   <= {1'b0, code_middle < code_neighbour ? code_middle : code_neighbour};
-                        pair_factor <= {2'b00, measured_step};
-                        code_kept   <= middle_nearer ? code_middle : code_neighbour;
-                        pass        <= PASS_STEP;
-                        step        <= 4'd3;
-                        state       <= MATH;
+                // one program step; a product keeps pc until it is complete, since pc selects its sign
+                MATH: begin
+                    case (kind)
+                        OP_MUL:           state <= MATH_RUN;
+                        OP_FAIL_POSITIVE: if (!acc[W-1] && acc != '0) state <= FAIL;
+                        OP_FAIL_NEGATIVE: if (acc[W-1]) state <= FAIL;
+                        OP_END: begin
+                            if (pc == PROGRAM_STEP - 1'b1) state <= DIVIDE_LOAD;
+                            else                           state <= CHOOSE;
+                        end
+                        default: ;
+                    endcase
+                    if (kind != OP_MUL) pc <= pc + 1'b1;
+                end
+
+                MATH_RUN: begin
+                    if (multiplier == '0) begin
+                        pc    <= pc + 1'b1;
+                        state <= MATH;
                     end
                 end
 
-                // KN / 2 <= step * D(x) D(x+1) <= 2 KN
-                CHECK_STEP: begin
-                    if (reg_kn > (reg_pr <<< 1) || reg_pr > (reg_kn <<< 1)) begin
-                        state <= FAIL;
+                // code + 44 = round(num / den): count the steps of 2 den while 2 num - (89 + 2 code) den >= 0
+                DIVIDE_LOAD: begin
+                    code  <= 6'd0;
+                    state <= DIVIDE;
+                end
+
+                DIVIDE: begin
+                    if (acc[W-1] || code == 6'd63) state <= PROBE_HERE;
+                    else                           code  <= code + 6'd1;
+                end
+
+                // the end codes keep their readings
+                PROBE_HERE: begin
+                    if (code == 6'd0) begin
+                        count_here <= count_first;
+                        state      <= CHECK_HERE;
+                    end else if (code == 6'd63) begin
+                        count_here <= count_last;
+                        state      <= CHECK_HERE;
                     end else begin
-                        pair_code   <= {1'b0, code_kept};
-                        pair_factor <= {middle_nearer ? error_middle : error_neighbour, 2'b00};
-                        pass        <= PASS_KEPT;
-                        step        <= 4'd3;
-                        state       <= MATH;
+                        cal_code <= code;
+                        probe    <= PROBE_CODE;
+                        timer    <= TW'(SETTLE);
+                        state    <= SETTLING;
                     end
                 end
 
-                // 4 |n - target| * D(x) D(x+1) <= 3 KN: the kept code within 0.75 of the local step
-                CHECK_KEPT: begin
-                    if (reg_pr > (reg_kn <<< 1) + reg_kn) state <= FAIL;
-                    else                 state <= ACCEPT;
+                CHECK_HERE: begin
+                    if (garbled(count_here)) begin
+                        state <= FAIL;
+                    end else if (count_here == TARGET) begin
+                        cal_code <= code;
+                        timer    <= TW'(WRITE_CYCLES - 1);
+                        state    <= WRITE_SETUP;
+                    end else begin
+                        up    <= count_here < TARGET;
+                        steps <= '0;
+                        state <= NEXT;
+                    end
                 end
 
-                // the kept code goes on the override a cycle before the write, so TRIM never steps
-                ACCEPT: begin
-                    cal_code <= code_kept;
-                    state    <= WRITE;
+                // walk toward the target; the end codes bracket it, so the walk never leaves the range
+                NEXT: begin
+                    if (neighbour == 6'd0) begin
+                        count_other <= count_first;
+                        state       <= CHECK_OTHER;
+                    end else if (neighbour == 6'd63) begin
+                        count_other <= count_last;
+                        state       <= CHECK_OTHER;
+                    end else begin
+                        cal_code <= neighbour;
+                        probe    <= PROBE_NEIGHBOUR;
+                        timer    <= TW'(SETTLE);
+                        state    <= SETTLING;
+                    end
                 end
 
-                WRITE: begin
-                    cal_write <= 1'b1;
-                    state     <= RELEASE;
+                CHECK_OTHER: begin
+                    if (garbled(count_other) || (up ? count_other <= count_here : count_other >= count_here)) begin
+                        state <= FAIL;
+                    end else if (up ? count_other >= TARGET : count_other <= TARGET) begin
+                        pc    <= PROGRAM_STEP;
+                        state <= MATH;
+                    end else if (steps == 2'(MAX_STEPS - 1)) begin
+                        state <= FAIL;
+                    end else begin
+                        code       <= neighbour;
+                        count_here <= count_other;
+                        steps      <= steps + 1'b1;
+                        state      <= NEXT;
+                    end
                 end
 
-                RELEASE: begin
-                    cal_write    <= 1'b0;
-                    cal_override <= 1'b0;
-                    state        <= FINISH_DONE;
+                // nearer code, the one read first on a tie, within 1.5 % of the target
+                CHOOSE: begin
+                    if (kept_count < KEPT_LOW || kept_count > KEPT_HIGH) begin
+                        state <= FAIL;
+                    end else begin
+                        cal_code <= here_nearer ? code : neighbour;
+                        timer    <= TW'(WRITE_CYCLES - 1);
+                        state    <= WRITE_SETUP;
+                    end
+                end
+
+                // write: cal_code is steady on the override for WRITE_CYCLES on each side of cal_write
+                WRITE_SETUP: begin
+                    if (timer == '0) begin
+                        cal_write <= 1'b1;
+                        timer     <= TW'(WRITE_CYCLES - 1);
+                        state     <= WRITE_PULSE;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+                end
+
+                WRITE_PULSE: begin
+                    if (timer == '0) begin
+                        cal_write <= 1'b0;
+                        timer     <= TW'(WRITE_CYCLES - 1);
+                        state     <= WRITE_HOLD;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
+                end
+
+                WRITE_HOLD: begin
+                    if (timer == '0) begin
+                        cal_override <= 1'b0;
+                        accepted     <= 1'b1;
+                        timer        <= TW'(WRITE_CYCLES - 1);
+                        state        <= RELEASE;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
                 end
 
                 FAIL: begin
                     cal_override <= 1'b0;
-                    state        <= FINISH_FAILED;
+                    timer        <= TW'(WRITE_CYCLES - 1);
+                    state        <= RELEASE;
                 end
 
-                // busy falls once the latched code is back on TRIM
-                FINISH_DONE: begin
-                    busy         <= 1'b0;
-                    done         <= 1'b1;
-                    out_of_range <= clamped;
-                    state        <= IDLE;
-                end
-
-                FINISH_FAILED: begin
-                    busy   <= 1'b0;
-                    failed <= 1'b1;
-                    state  <= IDLE;
+                // busy falls once the latched code has had time to reach TRIM
+                RELEASE: begin
+                    if (timer == '0) begin
+                        busy         <= 1'b0;
+                        done         <= accepted;
+                        failed       <= !accepted;
+                        out_of_range <= accepted && clamped;
+                        state        <= IDLE;
+                    end else begin
+                        timer <= timer - 1'b1;
+                    end
                 end
 
                 default: state <= IDLE;

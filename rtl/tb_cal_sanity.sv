@@ -7,7 +7,6 @@ module tb_cal_sanity;
     localparam int SETTLE       = 1024;
     localparam int TARGET_COUNT = 1000;
     localparam real XTAL_HALF_NS = 15.625;
-    localparam int PRODUCTION_CODE = 25;
 
     localparam int EXPECT_DONE  = 0;
     localparam int EXPECT_RANGE = 1;
@@ -19,7 +18,7 @@ module tb_cal_sanity;
     logic       sleep_clk = 1'b0;
     logic       por_load = 1'b0;
     logic       domain_on = 1'b0;
-    logic [5:0] prod_code = 6'(PRODUCTION_CODE);
+    logic [5:0] prod_code = 6'd23;
     logic [5:0] cal_code;
     logic       cal_override;
     logic       cal_write;
@@ -43,7 +42,9 @@ module tb_cal_sanity;
     real first_hz;
     real delay_s;
     real bow;
+    real scale;
     int  slope;
+    int  chatter;
     int  odd_code_a;
     real odd_scale_a;
     int  odd_code_b;
@@ -59,37 +60,50 @@ module tb_cal_sanity;
         if (delay_s > 0.0) hz = 1.0 / (1.0 / hz + delay_s);
         if (code == odd_code_a) hz = hz * odd_scale_a;
         if (code == odd_code_b) hz = hz * odd_scale_b;
-        return hz;
+        return hz * scale;
     endfunction
 
+    // a chattering level shifter adds two 40 ns pulses after every edge, which the debounce must drop
     always begin
         if (first_hz <= 0.0 || frequency_hz(int'(trim)) <= 0.0) begin
             #1000;
         end else begin
-            #(0.5e9 / frequency_hz(int'(trim)));
+            #(0.5e9 / frequency_hz(int'(trim)) - 160.0 * chatter);
             sleep_clk = ~sleep_clk;
+            if (chatter) repeat (4) #40 sleep_clk = ~sleep_clk;
         end
     end
 
-    // probe codes only while busy
+    // probe codes only while busy, and a steady code through the write
     int errors = 0;
+    logic [5:0] written;
 
     always @(posedge xtal_clk) begin
         if (rst_n && cal_override && !busy) begin
             $display("error: override without busy at code %0d", cal_code);
             errors++;
         end
+        if (cal_write && cal_code != written) begin
+            $display("error: cal_code moved from %0d to %0d during the write", written, cal_code);
+            errors++;
+        end
+        written <= cal_code;
     end
 
-    task automatic part(input real hz, input real delay, input real curve, input int kind);
+    task automatic part(input real hz, input real delay, input real curve, input int kind, input int production);
         first_hz    = hz;
         delay_s     = delay;
         bow         = curve;
         slope       = kind;
+        scale       = 1.0;
+        chatter     = 0;
         odd_code_a  = -1;
         odd_scale_a = 1.0;
         odd_code_b  = -1;
         odd_scale_b = 1.0;
+        prod_code   = 6'(production);
+        por_load    = 1'b1;
+        #100 por_load = 1'b0;
     endtask
 
     task automatic calibrate(input string name, input int expect_kind, input int expect_code);
@@ -99,7 +113,7 @@ module tb_cal_sanity;
         @(negedge xtal_clk) start = 1'b1;
         @(negedge xtal_clk) start = 1'b0;
         cycles = 0;
-        while (busy && cycles < 5_000_000) begin
+        while (busy && cycles < 6_000_000) begin
             @(negedge xtal_clk);
             cycles++;
         end
@@ -125,53 +139,58 @@ module tb_cal_sanity;
     endtask
 
     initial begin
-        part(21000.0, 0.0, 0.0, 0);
-        #100 por_load = 1'b1;
-        #100 por_load = 1'b0;
-        #100 rst_n = 1'b1;
+        part(21000.0, 0.0, 0.0, 0, 23);
         domain_on = 1'b1;
+        #4000 rst_n = 1'b1;
+        #1000;
 
-        // parts of tests/cases, codes from prodtest/procedure.py
-        part(21000.0, 0.0, 0.0, 0);    calibrate("typical", EXPECT_DONE, 23);
-        part(16170.0, 0.3e-6, 0.0, 0); calibrate("slow", EXPECT_DONE, 44);
-        part(27930.0, 0.0, 0.0, 0);    calibrate("fast", EXPECT_DONE, 6);
-        part(25000.0, 3.7e-6, 0.0, 0); calibrate("delayed", EXPECT_DONE, 20);
-        part(21000.0, 0.0, 0.005, 0);  calibrate("bowed_slightly", EXPECT_DONE, 23);
-        part(21000.0, 0.0, 0.01, 0);   calibrate("bowed_up", EXPECT_DONE, 22);
-        part(21000.0, 0.0, -0.01, 0);  calibrate("bowed_down", EXPECT_DONE, 24);
+        // parts of tests/cases, each trimmed at production to the code that the procedure keeps
+        part(21000.0, 0.0, 0.0, 0, 23);    calibrate("typical", EXPECT_DONE, 23);
+        part(16170.0, 0.3e-6, 0.0, 0, 44); calibrate("slow", EXPECT_DONE, 44);
+        part(27930.0, 0.0, 0.0, 0, 6);     calibrate("fast", EXPECT_DONE, 6);
+        part(25000.0, 3.7e-6, 0.0, 0, 20); calibrate("delayed", EXPECT_DONE, 20);
+        part(21000.0, 0.0, 0.005, 0, 23);  calibrate("bowed_slightly", EXPECT_DONE, 23);
+        part(21000.0, 0.0, 0.01, 0, 22);   calibrate("bowed_up", EXPECT_DONE, 22);
+        part(21000.0, 0.0, -0.01, 0, 24);  calibrate("bowed_down", EXPECT_DONE, 24);
+        part(21000.0, 0.0, 0.0, 0, 23);    chatter = 1;
+        calibrate("chatter", EXPECT_DONE, 23);
 
         // clamped to an end code
-        part(13000.0, 0.0, 0.0, 0);    calibrate("narrow", EXPECT_RANGE, 63);
-        part(33000.0, 0.0, 0.0, 0);    calibrate("above_range", EXPECT_RANGE, 0);
+        part(13000.0, 0.0, 0.0, 0, 63);    calibrate("narrow", EXPECT_RANGE, 63);
+        part(33000.0, 0.0, 0.0, 0, 0);     calibrate("above_range", EXPECT_RANGE, 0);
 
-        // failures keep the code accepted last
-        // code 23 of the typical part can read exactly 1000 and be accepted at once, so the cases that
-        // garble code 24 pull code 23 below the target first
-        part(21000.0, 0.0, 0.0, 0);    calibrate("typical_again", EXPECT_DONE, 23);
-        part(21000.0, 0.0, 0.0, 1);    calibrate("reversed", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 2);    calibrate("ratio_1.8", EXPECT_FAIL, 0);
-        part(0.0, 0.0, 0.0, 0);        calibrate("no_clock", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 0);    odd_code_a = 23; odd_scale_a = 0.0;
+        // failures keep the production code
+        part(21000.0, 0.0, 0.0, 1, 40);    calibrate("reversed", EXPECT_FAIL, 0);
+        part(21000.0, 0.0, 0.0, 2, 41);    calibrate("ratio_1.8", EXPECT_FAIL, 0);
+        part(0.0, 0.0, 0.0, 0, 23);        calibrate("no_clock", EXPECT_FAIL, 0);
+        part(21000.0, 0.0, 0.0, 0, 23);    scale = 2.0;
+        calibrate("doubled", EXPECT_FAIL, 0);
+        part(21000.0, 0.0, 0.0, 0, 23);    scale = 0.5;
+        calibrate("halved", EXPECT_FAIL, 0);
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 0.0;
         calibrate("dead_middle", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 0);    odd_code_a = 23; odd_scale_a = 0.997;
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 0.997;
         odd_code_b = 24; odd_scale_b = 0.98;
         calibrate("no_bracket", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 0);    odd_code_a = 23; odd_scale_a = 0.997;
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 0.997;
         odd_code_b = 24; odd_scale_b = 2.0;
         calibrate("double_step", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 0);    odd_code_a = 23; odd_scale_a = 0.5;
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 0.5;
         calibrate("half_middle", EXPECT_FAIL, 0);
-        part(21000.0, 0.0, 0.0, 0);    odd_code_a = 23; odd_scale_a = 31550.0 / 31977.27;
-        odd_code_b = 24; odd_scale_b = 32450.0 / 32454.55;
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 31500.0 / 31977.27;
+        odd_code_b = 24; odd_scale_b = 32500.0 / 32454.55;
         calibrate("far_from_target", EXPECT_FAIL, 0);
+        part(21000.0, 0.0, 0.0, 0, 22);    odd_code_a = 23; odd_scale_a = 31520.0 / 31977.27;
+        odd_code_b = 24; odd_scale_b = 32460.0 / 32454.55;
+        calibrate("near_the_limit", EXPECT_DONE, 24);
 
-        // reset during a probe puts the latched code back on TRIM
-        part(21000.0, 0.0, 0.0, 0);
+        // domain off and reset during a probe put the latched code back on TRIM
+        part(21000.0, 0.0, 0.0, 0, 23);
         @(negedge xtal_clk) start = 1'b1;
         @(negedge xtal_clk) start = 1'b0;
-        repeat (1_500_000) @(negedge xtal_clk);
+        repeat (2_500_000) @(negedge xtal_clk);
         domain_on = 1'b0;
-        rst_n = 1'b0;
+        #4000 rst_n = 1'b0;
         #1;
         if (trim != 6'd23 || busy || cal_override) begin
             $display("error: reset during a probe left trim=%0d busy=%b override=%b", trim, busy, cal_override);
