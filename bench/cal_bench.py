@@ -2,7 +2,9 @@
 
 The parts are the model with its parameters from the block testbenches at 27 C and at 70 C. A fast and a
 slow part are the typical one with every current scaled (CURRENT_SCALE), which moves f(0) to that of the
-fast and the slow corner; their trips and delays stay typical."""
+fast and the slow corner; their trips and delays stay typical. The parts that depart from the period
+equation are the typical one with its base current read as BASE_UNITS of the 44 units, or with its trigger
+delays scaled by DELAY_SCALE."""
 
 import dataclasses
 import re
@@ -19,8 +21,12 @@ BENCH = spice.ROOT / "build" / "cal_bench" / "kusnap_cal_bench"
 # f(0) at 27 C and 0.60 V: 27.64 kHz at fast and 17.96 kHz at slow against 22.48 kHz at tt (bracket)
 CURRENT_SCALE = {"fast": 1.23, "slow": 0.80}
 
-# a fast part at 70 C and 0.57 V whose f(0) lies above 32.0 kHz
+# a fast part at 70 C and 0.57 V whose f(0) lies above 32.0 kHz; it was trimmed to code 0, which reads
+# within the first count's 12 %
 HOT_F0_KHZ = 33.0
+
+BASE_UNITS = (40, 52)
+DELAY_SCALE = 2.0
 
 # the engine counts 2000 clock edges at 32.0 kHz, so one count is 16 Hz; where the two codes around the
 # target lie within two counts of the same distance from it, the engine may keep either
@@ -92,6 +98,18 @@ def scaled(parameters, factor):
     return part
 
 
+def procedure_outcome(periods):
+    """What the engine must end with on the model's periods: done with the production procedure's codes
+    (procedure_codes), out_of_range with the end code beyond which 32.0 kHz lies, or failed."""
+    try:
+        trim(lambda code: periods[code])
+    except TrimError as error:
+        if "outside the trim range" in str(error):
+            return "out_of_range", {0 if 1 / periods[0] > 32000.0 else 63}
+        return "failed", None
+    return "done", procedure_codes(periods)
+
+
 def procedure_codes(periods):
     """The codes that the engine may keep on the model's periods: the production procedure's, and its
     other code near the target where the two tie within TIE_HZ. None where the procedure fails."""
@@ -107,11 +125,16 @@ def procedure_codes(periods):
     return codes
 
 
-def run_case(name, parameters, production, folder):
+def nearest_code(periods):
+    """The code whose period lies nearest 1 / 32.0 kHz, the production code of a part that the procedure rejects."""
+    return min(periods, key=lambda code: abs(1 / periods[code] - 32000.0))
+
+
+def run_case(name, parameters, production, folder, garble="none"):
     if not BENCH.exists():
         raise BenchError(f"{BENCH} is not built: run make model")
-    done = subprocess.run([str(BENCH), *parameters.plusargs(), f"+case={name}", f"+production={production}"],
-                          capture_output=True, text=True, timeout=600)
+    done = subprocess.run([str(BENCH), *parameters.plusargs(), f"+case={name}", f"+production={production}",
+                           f"+garble={garble}"], capture_output=True, text=True, timeout=600)
     (folder / f"cal_{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise BenchError(f"{name}: the bench stopped with exit code {done.returncode}")
@@ -148,6 +171,23 @@ def judge(outcome, expect, codes, production, periods):
     return failures
 
 
+def base_part(parameters, units):
+    """The same part with its base current, charging and discharging, read as units of the 44."""
+    part = dataclasses.replace(parameters)
+    part.charge = dict(parameters.charge, base=tuple(value * units / 44 for value in parameters.charge["base"]))
+    part.discharge = dict(parameters.discharge,
+                          base=tuple(value * units / 44 for value in parameters.discharge["base"]))
+    return part
+
+
+def delayed_part(parameters, factor):
+    """The same part with both trigger delays multiplied by factor, which changes the delay share of the period."""
+    part = dataclasses.replace(parameters)
+    part.td_rise = tuple(factor * value for value in parameters.td_rise)
+    part.td_fall = tuple(factor * value for value in parameters.td_fall)
+    return part
+
+
 def hot_part(parameters):
     """The part scaled until the model's f(0) reads HOT_F0_KHZ."""
     factor = 1.0
@@ -165,37 +205,44 @@ def main():
                    70: model_blocks.measure(setup, 70.0, 0.60, prefix="cal")}
         hot = hot_part(model_blocks.measure(setup, 70.0, 0.57, prefix="cal"))
 
+        # name: (part, its twin at the production insertion, garbled sleep clock, expected outcome)
         parts = {}
         for kind, factor in (("typical", 1.0), ("fast", CURRENT_SCALE["fast"]), ("slow", CURRENT_SCALE["slow"])):
+            twin = scaled(typical[27], factor)
             for temp in (27, 70):
-                parts[f"{kind}_{temp}"] = scaled(typical[temp], factor)
-        parts["out_of_range_hot"] = hot
-        parts["garbled"] = parts["typical_27"]
-        parts["domain_off"] = parts["typical_27"]
+                parts[f"{kind}_{temp}"] = (scaled(typical[temp], factor), twin, "none", None)
+        for units in BASE_UNITS:
+            part = base_part(typical[27], units)
+            parts[f"base_{units}"] = (part, part, "none", None)
+        part = delayed_part(typical[27], DELAY_SCALE)
+        parts["delay_share"] = (part, part, "none", None)
+        parts["out_of_range_hot"] = (hot, None, "none", ("out_of_range", {0}))
+        parts["garbled"] = (typical[27], typical[27], "stuck", ("failed", None))
+        parts["chatter"] = (typical[27], typical[27], "chatter", None)
+        parts["domain_off"] = (typical[27], typical[27], "none", None)
+        for kind in ("slow", "fast"):
+            twin = scaled(typical[27], CURRENT_SCALE[kind])
+            parts[f"doubled_{kind}"] = (twin, twin, "double", ("failed", None))
+            parts[f"halved_{kind}"] = (twin, twin, "half", ("failed", None))
 
         failures = 0
-        for name, part in parts.items():
-            kind = name.split("_")[0]
+        for name, (part, twin, garble, expected) in parts.items():
             periods = model.sweep(part.plusargs())
-            production = procedure_codes(model.sweep(parts.get(f"{kind}_27", parts["typical_27"]).plusargs()))
-            if production is None:
-                raise BenchError(f"{name}: the production procedure rejects the part at 27 C")
-            production = min(production)
-            codes = procedure_codes(periods)
-            if name == "out_of_range_hot":
-                expect, codes = "out_of_range", {0}
-            elif name == "garbled":
-                expect = "failed"
+            if twin is None:
+                production = 0
             else:
-                expect = "done"
-                if codes is None:
-                    raise BenchError(f"{name}: the production procedure rejects the model, so no code is expected")
-            outcome = run_case(name, part, production, setup.folder)
+                twin_periods = model.sweep(twin.plusargs())
+                codes = procedure_codes(twin_periods)
+                production = nearest_code(twin_periods) if codes is None else min(codes)
+            expect, codes = expected or procedure_outcome(periods)
+            outcome = run_case(name, part, production, setup.folder, garble)
             found = judge(outcome, expect, codes, production, periods)
             for failure in found:
                 print(f"{name}: {failure}")
-            print(f"case {name}: trim {outcome.trim}, {len(found)} failed checks")
+            print(f"case {name}: production {production}, expected {expect}, trim {outcome.trim}, "
+                  f"codes on trim while busy {[code for code, _, _ in outcome.segments]}, {len(found)} failed checks")
             failures += len(found)
+        print(f"cases = {len(parts)}")
         print(f"failures = {failures}")
     except (spice.SimulationError, model.ModelError, BenchError) as error:
         print(f"cal_bench: {error}", file=sys.stderr)

@@ -5,14 +5,19 @@
 
 module tb_cal_bench;
     localparam real XTAL_HALF_NS = 15.625;
-    localparam int  CALIBRATION_CYCLES = 12_000_000;
+    localparam int  CALIBRATION_CYCLES = 16_000_000;
 
     logic       xtal_clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
     logic       por_load = 1'b0;
     logic       domain_on = 1'b0;
-    logic       garble = 1'b0;
+    string      garble;
+    int         mode = 0;
+    logic       stuck = 1'b0;
+    logic       pulse = 1'b0;
+    logic       halved = 1'b0;
+    logic       glitch = 1'b0;
     logic [5:0] prod_code;
     logic [5:0] cal_code;
     logic       cal_override;
@@ -27,8 +32,26 @@ module tb_cal_bench;
 
     kusnap_model timer (.en(1'b1), .trim(trim), .clk(clk));
 
-    // a garbled count: the level shifter's output stuck low
-    assign sleep_clk = clk & ~garble;
+    // garbled sleep clocks: the level shifter's output stuck low, a pulse on both edges of CLK (every count
+    // doubled), a divided clock (every count halved), and two 40 ns pulses after each edge for the debounce
+    always @(clk) begin
+        pulse = 1'b1;
+        #1000 pulse = 1'b0;
+    end
+
+    always @(posedge clk) halved = ~halved;
+
+    always @(clk) repeat (4) #40 glitch = ~glitch;
+
+    always_comb begin
+        case (mode)
+            1:       sleep_clk = clk & ~stuck;
+            2:       sleep_clk = pulse;
+            3:       sleep_clk = halved;
+            4:       sleep_clk = clk ^ glitch;
+            default: sleep_clk = clk;
+        endcase
+    end
 
     kusnap_cal engine (.*);
 
@@ -40,8 +63,15 @@ module tb_cal_bench;
     string case_name;
     int production;
 
-    // a probe code reaches TRIM only while busy
+    // a probe code reaches TRIM only while busy, and cal_code holds through the write
+    logic [5:0] written;
+
     always @(posedge xtal_clk) begin
+        if (cal_write && cal_code != written) begin
+            $display("error: cal_code moved from %0d to %0d during the write", written, cal_code);
+            errors++;
+        end
+        written <= cal_code;
         if (cal_override && domain_on && !busy) begin
             $display("error: override without busy at code %0d", cal_code);
             errors++;
@@ -93,25 +123,34 @@ module tb_cal_bench;
         por_load = 1'b1;
         #100 por_load = 1'b0;
         #100 domain_on = 1'b1;
-        #100 rst_n = 1'b1;
+        #4000 rst_n = 1'b1;
         #1000;
     endtask
 
     initial begin
         if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_cal_bench: no +case");
         if (!$value$plusargs("production=%d", production)) $fatal(1, "tb_cal_bench: no +production");
+        if (!$value$plusargs("garble=%s", garble)) garble = "none";
+        case (garble)
+            "none":    mode = 0;
+            "stuck":   mode = 1;
+            "double":  mode = 2;
+            "half":    mode = 3;
+            "chatter": mode = 4;
+            default:   $fatal(1, "tb_cal_bench: no garble mode %s", garble);
+        endcase
         prod_code = 6'(production);
         power_up();
 
-        if (case_name == "garbled") begin
-            // the level shifter sticks during the first window, so code 0 counts no edge
+        if (garble == "stuck") begin
+            // the level shifter sticks while code 0 is probed, so that count is zero
             fork
                 calibrate(case_name);
                 begin
-                    wait (busy);
-                    garble = 1'b1;
-                    wait (!busy);
-                    garble = 1'b0;
+                    wait (busy && cal_override && cal_code == 6'd0);
+                    stuck = 1'b1;
+                    wait (cal_code != 6'd0 || !busy);
+                    stuck = 1'b0;
                 end
             join
         end else if (case_name == "domain_off") begin
@@ -121,7 +160,7 @@ module tb_cal_bench;
             wait (busy && trim == 6'd63);
             #10_000_000;
             domain_on = 1'b0;
-            rst_n = 1'b0;
+            #4000 rst_n = 1'b0;
             #1;
             $display("off trim %0d latched %0d busy %0d", trim, bank.latched, busy);
             if (trim != prod_code || bank.latched != prod_code) begin
@@ -136,7 +175,7 @@ module tb_cal_bench;
                 end
             end
             domain_on = 1'b1;
-            #100 rst_n = 1'b1;
+            #4000 rst_n = 1'b1;
             #1000;
             calibrate(case_name);
         end else begin

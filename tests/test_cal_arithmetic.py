@@ -173,3 +173,16 @@ def test_uniform_scale_is_not_seen_past_the_first_count():
     def count(code):
         return round(1.3 * 1100 * (44 + code) / 44)
     assert engine(count, TARGET) == procedure(count)
+
+
+def test_small_scale_passes_every_check():
+    # readings 1.1 times high on a part that reads the target at its code pass the first count, and the
+    # engine keeps a code that runs about 9 % slow
+    def true_count(code):
+        return 1400 * (44 + code) / 44
+
+    def count(code):
+        return round(1.1 * true_count(code))
+    status, code = engine(count, count(19))
+    assert status == "done"
+    assert 0.89 * TARGET < true_count(code) < 0.92 * TARGET

@@ -78,3 +78,50 @@ def test_procedure_codes_keep_one_code_away_from_a_tie():
     hertz = {code: 21e3 * (44 + code) / 44 for code in range(64)}
     hertz[23], hertz[24] = 31900.0, 32380.0
     assert cal_bench.procedure_codes({code: 1 / value for code, value in hertz.items()}) == {23}
+
+
+def test_procedure_outcome_done_with_its_code():
+    hertz = {code: 21e3 * (44 + code) / 44 for code in range(64)}
+    assert cal_bench.procedure_outcome({code: 1 / value for code, value in hertz.items()}) == ("done", {23})
+
+
+@pytest.mark.parametrize("first_hz, end_code", [(33e3, 0), (13e3, 63)])
+def test_procedure_outcome_clamps_beyond_the_range(first_hz, end_code):
+    hertz = {code: first_hz * (44 + code) / 44 for code in range(64)}
+    outcome = cal_bench.procedure_outcome({code: 1 / value for code, value in hertz.items()})
+    assert outcome == ("out_of_range", {end_code})
+
+
+def test_procedure_outcome_fails_a_flat_part():
+    hertz = {code: 21e3 * (1 + 0.8 * code / 63) for code in range(64)}
+    assert cal_bench.procedure_outcome({code: 1 / value for code, value in hertz.items()}) == ("failed", None)
+
+
+def test_nearest_code_known_answer():
+    hertz = {code: 21e3 * (44 + code) / 44 for code in range(64)}
+    hertz[40] = 32010.0
+    assert cal_bench.nearest_code({code: 1 / value for code, value in hertz.items()}) == 40
+
+
+def parameters():
+    groups = ("base", "b0", "b1", "b2", "b3", "b4", "b5")
+    return cal_bench.model_blocks.Parameters(
+        td_rise=(1e-6, 2e-6), td_fall=(3e-6, 4e-6),
+        charge={group: (1e-9 * (index + 1), 2e-9 * (index + 1)) for index, group in enumerate(groups)},
+        discharge={group: (3e-9 * (index + 1), 4e-9 * (index + 1)) for index, group in enumerate(groups)})
+
+
+def test_base_part_scales_the_base_alone():
+    original = parameters()
+    part = cal_bench.base_part(original, 40)
+    assert part.charge["base"] == pytest.approx((1e-9 * 40 / 44, 2e-9 * 40 / 44))
+    assert part.discharge["base"] == pytest.approx((3e-9 * 40 / 44, 4e-9 * 40 / 44))
+    assert part.charge["b3"] == original.charge["b3"] and part.discharge["b5"] == original.discharge["b5"]
+    assert original.charge["base"] == (1e-9, 2e-9)
+
+
+def test_delayed_part_scales_both_delays():
+    original = parameters()
+    part = cal_bench.delayed_part(original, 2.0)
+    assert part.td_rise == pytest.approx((2e-6, 4e-6)) and part.td_fall == pytest.approx((6e-6, 8e-6))
+    assert original.td_rise == (1e-6, 2e-6)
