@@ -247,3 +247,27 @@ of a 591 Hz step, because its real step there was 2 % larger than the equation's
 just past the middle. The nearer of two bracketing codes always lies within half of their measured step,
 so the limit is now 0.75 of the equation's step in the procedure and in the engine, and the part keeps
 code 9 in the engine and 8 in the procedure (a tie within two counts, which ``cal_bench`` accepts).
+
+**The engine took 11 566 cells and 77 944 µm² through the stock flow.** Each step of its arithmetic had
+its own operand multiplexers into 71-bit registers, and the multiplier inputs held constant products of
+the code (44·x, 107·x) in logic. The engine now has one adder, a shift-and-add multiply driven by two short
+programs and a quotient found by repeated subtraction, and the step check was rewritten as
+D(x) = 2772·n63 + x·G so that D(x) fits in 24 bits and every product in 64 (figures of the new engine in
+``recalibration.rst``, cal_flow).
+
+**A doubled count was clamped and accepted.** With every count doubled (a level shifter that counts both
+edges) f(0) read above 32.0 kHz and the engine clamped to code 0 with ``out_of_range``, and on a slow part
+every scale-free check passed. The engine now first counts the code already on TRIM and fails outside
+±12 % of the target, and debounces the sleep clock. In ``cal_bench`` doubled and halved counts on the slow
+and the fast part all fail at that count.
+
+**A reset during the write can reach the latches.** When ``rst_n`` falls while ``cal_write`` is high,
+the asynchronous reset clears ``cal_code`` while the latch is still open. With the write delayed 1 µs
+through the bank's isolation, a reset one crystal cycle after ``domain_on`` falls, 2 µs into the write,
+left TRIM at code 0 in place of 17 or 20 (``cal_reset``). The write now lasts 4 µs with ``cal_code`` held
+4 µs on each side, and ``domain_on`` must lead ``rst_n`` by 4 µs. In 37 interrupted writes that keep this
+rule TRIM ends at the old or the new code.
+
+**A sanity case expected the wrong code at a tie.** Codes 23 and 24 of the case read 31 550 and 32 450 Hz,
+986 and 1014 counts of a 1000-count target, the same distance in counts, so the engine kept code 23, the
+one read first, where the procedure's floating point kept 24. The case now reads 31 520 and 32 460 Hz.
