@@ -233,3 +233,26 @@ and counts the cases that end with TRIM at neither the old code (17) nor the new
 breaks the rule on purpose and must end at another code. ``cal_flow`` takes the engine through the
 kit's stock OpenROAD flow and prints its route violations, its setup and hold slack at the slow and
 fast Liberty corners, and its cell count and area.
+
+The engine's figures from ``signoff sim signoff/kusnap.toml cal_flow -j 2`` (extracted layout of the
+routed engine, 778 s of wall time) are listed below. The cell count includes 864 tap cells and no fill.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - route violations
+     - 0
+   * - setup slack, ss, 100 °C, 1.60 V
+     - 8.04 ns
+   * - hold slack, ss, 100 °C, 1.60 V
+     - 0.484 ns
+   * - setup slack, ff, −40 °C, 1.95 V
+     - 9.27 ns
+   * - hold slack, ff, −40 °C, 1.95 V
+     - 0.111 ns
+   * - standard cells
+     - 3783
+   * - standard-cell area
+     - 29 769 µm²

@@ -252,8 +252,8 @@ code 9 in the engine and 8 in the procedure (a tie within two counts, which ``ca
 its own operand multiplexers into 71-bit registers, and the multiplier inputs held constant products of
 the code (44·x, 107·x) in logic. The engine now has one adder, a shift-and-add multiply driven by two short
 programs and a quotient found by repeated subtraction, and the step check was rewritten as
-D(x) = 2772·n63 + x·G so that D(x) fits in 24 bits and every product in 64 (figures of the new engine in
-``recalibration.rst``, cal_flow).
+D(x) = 2772·n63 + x·G so that D(x) fits in 24 bits and every product in 64. The engine now takes 3783
+cells, 864 of them taps, and 29 769 µm² (cal_flow).
 
 **A doubled count was clamped and accepted.** With every count doubled (a level shifter that counts both
 edges) f(0) read above 32.0 kHz and the engine clamped to code 0 with ``out_of_range``, and on a slow part
