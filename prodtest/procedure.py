@@ -18,6 +18,10 @@ MAX_STEPS = 3
 # the kept code's measured error, the trimmed_frequency row
 KEPT_PCT = 1.5
 
+# a reading exactly at the limit (a count of 2030 of 2000 in the engine) passes, although the period
+# read back as a frequency can land a few parts in 1e15 beyond it
+ROUNDING = 1e-9
+
 
 class TrimError(Exception):
     """The part or its readings can't be trimmed; the message says why."""
@@ -127,7 +131,7 @@ def trim(measure_period, target_hz=32000.0):
     # nearer code, the one read first on a tie, within KEPT_PCT of the target
     kept, kept_hz = min((code, hertz), (neighbour, other), key=lambda pair: abs(pair[1] - target_hz))
     error_pct = 100.0 * (kept_hz / target_hz - 1.0)
-    if abs(error_pct) > KEPT_PCT:
+    if abs(error_pct) > KEPT_PCT + ROUNDING:
         raise TrimError(f"code {kept} reads {kept_hz:.1f} Hz, {error_pct:+.2f} % from {target_hz:.1f} Hz, "
                         f"outside {KEPT_PCT} %")
     return TrimResult(kept, kept_hz, target_hz, dict(readings))

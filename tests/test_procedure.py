@@ -181,6 +181,20 @@ def test_kept_code_outside_the_row_fails():
     assert reader.asked == [0, 63, 2, 3]
 
 
+@pytest.mark.parametrize("low_hz, high_hz, passes", [(21670.0, 22330.0, True), (21669.0, 22331.0, False),
+                                                     (21680.0, 22331.0, True), (21669.0, 22320.0, True)])
+def test_kept_code_at_the_limit(low_hz, high_hz, passes):
+    # 1.5 % either side of 22.0 kHz is 21670 and 22330 Hz; the nearer code is kept
+    table = periods("typical_periods")
+    table.update({2: 1 / low_hz, 3: 1 / high_hz})
+    if passes:
+        result = trim(Reader(table), target_hz=22000.0)
+        assert abs(result.error_pct) <= 1.5 + 1e-9
+    else:
+        with pytest.raises(TrimError, match="outside 1.5 %"):
+            trim(Reader(table), target_hz=22000.0)
+
+
 def test_tie_keeps_the_code_read_first():
     reader = Reader(flat_table({26: 32200.0}))
     assert trim(reader).code == 25
