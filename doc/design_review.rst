@@ -202,8 +202,10 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - The write is timed in microseconds (R5-1), ``cal_code`` is held from before ``cal_write`` rises
        until after ``cal_override`` falls, and the integrating radio must drop ``domain_on`` 4 µs ahead of
        ``rst_n`` (``doc/recalibration.rst``).
-     - ``cal_reset`` (``rtl/tb_cal_reset.sv``): reset and domain-off at every phase of a write, in
-       separate time steps, each ending with TRIM at the old or the new code.
+     - rows ``cal_reset_write`` and ``cal_reset_write_cases`` (``rtl/tb_cal_reset.sv``, 37 writes cut
+       by domain-off and then reset 4 µs later, every 0.5 µs from 4 µs before ``cal_write`` rises to
+       14 µs after, each ending with TRIM at the old or the new code); ``cal_reset_broken_rule`` shows
+       that a reset one cycle after domain-off is seen to end at another code.
    * - R4-2
      - The out-of-range clamp accepted any f(0) above the target, so every count doubled (a
        double-counting level shifter) ended done, out_of_range and code 0, where the production
@@ -211,7 +213,8 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - serious
      - The engine counts the code already on TRIM first and fails unless that count lies within ±12 % of
        the target (R5-4). The clamp with its flag stays for normal parts out of range (DR6).
-     - ``cal_bench`` cases with doubled and halved counts on slow and fast parts.
+     - ``cal_bench`` cases with doubled and halved counts on slow and fast parts, each failing before
+       any probe code is applied (rows ``cal_bench`` and ``cal_bench_cases``).
    * - R4-3
      - A part with f(63)/f(0) inside 2.0 to 2.5 whose base reads 40 or 48 to 52 units, or whose delay
        share differs from the equation's, interpolated two codes from the target, the two codes read did
@@ -283,8 +286,9 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
    * - R4-12
      - The engine took 11 566 cells and 77 944 µm² for 13-bit counts, 4.7 times the drawn analog core.
      - moderate
-     - Serial arithmetic over the 62.5 ms window.
-     - row ``cal_cells`` (``cal_flow.cell_count``, at most 5000).
+     - One shared adder with shift-and-add multiplication and division by repeated subtraction, run
+       over many crystal cycles of the 62.5 ms window: 3783 cells and 29 769 µm² (``cal_flow``).
+     - row ``cal_cells`` (``cal_flow.cell_count``, at most 5000); ``cal_routed`` and ``cal_slack``.
    * - R5-1
      - A write timed in crystal cycles (31.25 ns) cannot flip 0.60 V latches behind a level shifter at ss,
        0 °C, 0.57 V, and ``rst_n`` one cycle after ``domain_on`` still clears ``cal_code`` into a latch
@@ -293,7 +297,8 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - ``cal_write`` is held 4 µs, ``cal_override`` falls 4 µs after it, ``domain_on`` leads ``rst_n``
        by 4 µs, and ``cal_code`` never changes while ``cal_write`` is high (``doc/recalibration.rst``).
        The transistor-level bank that must prove this at slow is not built yet.
-     - ``cal_reset`` and ``cal_bench`` (RTL); the transistor-level bank is ``latch_bank_transistors`` in
+     - ``cal_reset_write`` and ``cal_bench`` on the RTL, whose latch bank model delays a write by an
+       assumed 1 µs; the transistor-level bank at slow is ``latch_bank_transistors`` in
        ``signoff/pending``.
    * - R5-2
      - Regular-Vt buffer pfets would slow CLK edges at slow to microseconds.
@@ -316,7 +321,8 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - The first count, of the code already on TRIM, must lie within ±12 % of the target (±1.5 % trim,
        ±10 % drift), and the sleep-clock synchroniser is debounced. A uniform scale of every reading by
        1.3 cannot be told from a real part by any check (``doc/recalibration.rst``).
-     - ``cal_bench`` cases with doubled and halved counts at slow and fast parts.
+     - ``cal_bench`` cases with doubled and halved counts at slow and fast parts and a chattering sleep
+       clock.
    * - R5-5
      - Drift over mismatch samples and the mode cases would take CI far past 30 minutes.
      - serious

@@ -196,25 +196,34 @@ The model leaves out:
 
 ## Recalibration engine
 
-`rtl/kusnap_cal.sv` runs the production procedure in the radio's 1.8 V domain on the crystal clock: it
-counts CLK edges over 2 000 000 cycles of a 32 MHz crystal (2000 edges at 32.0 kHz) at codes 0 and 63,
-interpolates on the period equation in integer arithmetic, reads the neighbour across the target and
-writes only an accepted code into the trim latch bank (`rtl/kusnap_trim_latch.sv`), which holds TRIM on
-the 0.60 V always-on rail. `busy` is high from the first probe until the latched code is back on TRIM,
-and the radio reloads its wake-up counter from crystal time when it falls. The rules, ports and the
-latch bank are described in `doc/recalibration.rst`.
+`rtl/kusnap_cal.sv` runs the production procedure in the radio's 1.8 V domain on the crystal clock. It
+counts CLK edges over 2 000 000 cycles of a 32 MHz crystal (2000 edges at 32.0 kHz). It first counts the
+code already on TRIM and fails unless that count lies within ±12 % of the target (1760 to 2240), which a
+doubled or halved count cannot meet. It then reads codes 0 and 63, interpolates on the period equation
+in integer arithmetic, walks toward the target as the production procedure does and writes only an
+accepted code into the trim latch bank (`rtl/kusnap_trim_latch.sv`), which holds TRIM on the 0.60 V
+always-on rail. The arithmetic runs through one shared adder over many crystal cycles. The write is
+timed in microseconds: `cal_write` is high for 4 µs with `cal_code` held around it, `cal_override` falls
+4 µs later, and the radio must drop `domain_on` 4 µs before `rst_n`. `rst_n` asserts at once and is
+released through a two-flop synchroniser on `xtal_clk`. `busy` is high from `start` until the latched
+code is back on TRIM, and the radio reloads its wake-up counter from crystal time when it falls. The
+rules, ports and the latch bank are described in `doc/recalibration.rst`.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | cal_bench | failed checks of the bench around the model (Verilator) | 0 | 0 |
+| cal_bench_cases (p) | cases run: parts at 27 and 70 °C, bases of 40 and 52 units, doubled delays, doubled and halved counts, a chattering sleep clock, domain-off | at least 17 | 17 |
 | cal_reset | outputs still unknown after reset (Icarus) | 0 | 0 |
+| cal_reset_write (p) | writes cut by domain-off and reset that end at neither the old nor the new code | 0 | 0 of 37 |
+| cal_reset_broken_rule (p) | a reset one cycle after domain-off, against the rule, seen to end at another code | at least 1 | 1 |
 | cal_routed | violations left after routing in the stock sky130hd flow | 0 | 0 |
-| cal_slack | worst setup and hold slack, ss and ff Liberty alone, 5 % derate (ns) | at least 0 | 0.13 (hold at ff) |
+| cal_slack | worst setup and hold slack, ss and ff Liberty alone, 5 % derate (ns) | at least 0 | 0.111 (hold at ff) |
+| cal_cells (p) | standard cells after the flow, tap cells included | at most 5000 | 3783 |
 
-The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset --corner tt` and, for the
-flow, from `signoff sim signoff/kusnap.toml cal_flow` (11 566 cells, 77 944 µm²; `flow/cal_flow.py`). The planted fault
-`cal_probe_left_on_trim` leaves the probe code on TRIM after a failed calibration, and `cal_bench` catches
-it.
+The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset cal_flow --corner tt` (29 769 µm²
+of standard cells; `flow/cal_flow.py`, 13 minutes on 2 threads). The engine took 11 566 cells and
+77 944 µm² with parallel arithmetic. The planted fault `cal_probe_left_on_trim` leaves the probe code on
+TRIM after a failed calibration, and `cal_bench` catches it in the stuck-sleep-clock case.
 
 ## Results
 
@@ -387,7 +396,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make model` | builds the behavioural model's 64-code sweep into `build/model/` (the model testbenches run it) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
-| `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 20 minutes) |
+| `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 13 minutes on 2 threads) |
 | `make spread` | the whole timer at codes 0 and 63 over 24 mismatch samples at slow and fast, outside CI; writes `spread/last_run.txt` |
 | `make datasheet RUN=build/signoff/kusnap` | writes `doc/datasheet.rst` and its curves from a whole sign-off run of the committed tree |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |

@@ -254,8 +254,9 @@ within half of the period equation's local step from the target. In ``cal_bench`
 (the typical model with its currents scaled by 1.23) read code 8 at 301 Hz below 32.0 kHz against half
 of a 591 Hz step, because its real step there was 2 % larger than the equation's, so the target fell
 just past the middle. The nearer of two bracketing codes always lies within half of their measured step,
-so the limit is now 0.75 of the equation's step in the procedure and in the engine, and the part keeps
-code 9 in the engine and 8 in the procedure (a tie within two counts, which ``cal_bench`` accepts).
+so the limit became 0.75 of the equation's step in the procedure and in the engine, and the part kept
+code 9 in the engine and 8 in the procedure (a tie within two counts, which ``cal_bench`` accepts). Both
+now accept the kept code on its measured error within ±1.5 % instead (see Production procedure).
 
 **The engine took 11 566 cells and 77 944 µm² through the stock flow.** Each step of its arithmetic had
 its own operand multiplexers into 71-bit registers, and the multiplier inputs held constant products of
