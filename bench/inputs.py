@@ -66,35 +66,46 @@ def mean(record, name, start, stop):
     return sum(values) / len(values)
 
 
-def ramp(record, start, stop):
-    """The part of a record on a ramp. A sample that repeats the input before it is left out, since the
-    source rests on it at either end of the ramp."""
-    part = window(record, start, stop)
-    inputs = part["input"]
-    keep = [0] + [k for k in range(1, len(inputs)) if inputs[k] != inputs[k - 1]]
-    return {name: [column[k] for k in keep] for name, column in part.items()}
-
-
 def en_levels(record, vdd):
-    """VIL and VIH of en.
+    """VIL and VIH of en, over its rising and its falling ramp.
 
-    VIL is the highest en at which hold is high on both ramps. VIH is the lowest en above which the
-    charging current stays within half a step of its value with en at the rail, on both ramps.
+    VIL is the lowest en at which hold is low on either ramp, so hold is high at every en below it. VIH is
+    the highest en at which hold is high or the charging current lies more than half a step from its value
+    with en at the rail, so the timer runs at its full current at every en above it.
     """
     if not vdd > 0:
         raise thresholds.MeasurementError("supply must be positive")
     full = mean(record, "current", EN_RISE[1] + PLATEAU, EN_FALL[0])
     if not full > 0:
         raise thresholds.MeasurementError(f"no charging current with en high ({full:g} A)")
-    band = 1.0 - 0.5 / BASE_STEPS
-    record = dict(record, share=[current / full for current in record["current"]])
-    up, down = ramp(record, *EN_RISE), ramp(record, *EN_FALL)
+    band = 0.5 / BASE_STEPS
 
-    hold_falls = thresholds.find_trip(up["input"], up["hold"], 0.5 * vdd, True).input
-    hold_rises = thresholds.find_trip(down["input"], down["hold"], 0.5 * vdd, False).input
-    settles = thresholds.find_trip(up["input"], up["share"], band, False).input
-    leaves = thresholds.find_trip(down["input"], down["share"], band, True).input
-    return min(hold_falls, hold_rises), max(settles, leaves)
+    # the start-up leg can toggle hold many times while en sits between the two levels, so each level is
+    # the outermost sample of its kind rather than one crossing
+    lows, highs = [], []
+    for start, stop in (EN_RISE, EN_FALL):
+        part = window(record, start, stop)
+        samples = list(zip(part["input"], part["hold"], part["current"]))
+        running = [en for en, hold, _ in samples if hold < 0.5 * vdd]
+        if not running:
+            raise thresholds.MeasurementError(f"hold stays high on the en ramp from {start:g} to {stop:g} s")
+        short = [en for en, hold, current in samples if hold >= 0.5 * vdd or abs(current / full - 1.0) > band]
+        top = max(part["input"])
+        if not short or max(short) >= top:
+            raise thresholds.MeasurementError(f"the charging current is not within half a step of its full value "
+                                              f"below the top of the en ramp from {start:g} to {stop:g} s")
+        lows.append(min(running))
+        highs.append(max(short))
+    return min(lows), max(highs)
+
+
+def rising(record, start, stop):
+    """The part of a record on a ramp. A sample that repeats the input before it is left out, since the
+    source rests on it at either end of the ramp."""
+    part = window(record, start, stop)
+    inputs = part["input"]
+    keep = [0] + [k for k in range(1, len(inputs)) if inputs[k] != inputs[k - 1]]
+    return {name: [column[k] for k in keep] for name, column in part.items()}
 
 
 def trim_levels(record):
@@ -104,7 +115,7 @@ def trim_levels(record):
     if not high > low > 0:
         raise thresholds.MeasurementError(f"trim5 does not raise the charging current ({low:g} to {high:g} A)")
     share = [(current - low) / (high - low) for current in record["current"]]
-    up = ramp(dict(record, share=share), *TRIM_RISE)
+    up = rising(dict(record, share=share), *TRIM_RISE)
     half_step = 0.5 / TRIM5_STEPS
     low_level = thresholds.find_trip(up["input"], up["share"], half_step, False).input
     high_level = thresholds.find_trip(up["input"], up["share"], 1.0 - half_step, False).input

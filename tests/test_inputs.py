@@ -84,3 +84,26 @@ def test_short_record_fails():
     record = {name: column[:100] for name, column in en_record().items()}
     with pytest.raises(MeasurementError, match="fewer than 3 samples"):
         inputs.en_levels(record, VDD)
+
+
+def test_hold_that_toggles_between_the_levels():
+    # hold bounces while en lies from 0.30 to 0.36 V on the rising ramp, as the start-up leg does at fast
+    record = en_record(hold_up=0.30, hold_down=0.28, settle_up=0.42, settle_down=0.40)
+    for index, en in enumerate(record["input"]):
+        if record["scale"][index] < inputs.EN_FALL[0] and 0.30 <= en < 0.36:
+            record["hold"][index] = VDD if int(en * 1000) % 2 else 0.0
+    low, high = inputs.en_levels(record, VDD)
+    assert low == pytest.approx(0.28, abs=1e-3)
+    assert high == pytest.approx(0.42, abs=1e-3)
+
+
+def test_hold_high_above_the_settled_current_sets_vih():
+    record = en_record(hold_up=0.45, hold_down=0.28, settle_up=0.42, settle_down=0.40)
+    low, high = inputs.en_levels(record, VDD)
+    assert low == pytest.approx(0.28, abs=1e-3)
+    assert high == pytest.approx(0.45, abs=1e-3)
+
+
+def test_current_short_at_the_top_of_the_ramp_fails():
+    with pytest.raises(MeasurementError, match="not within half a step"):
+        inputs.en_levels(en_record(settle_up=0.7), VDD)

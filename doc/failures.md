@@ -53,6 +53,12 @@ reference's supply current alternated between 2.5 nA and 107 nA on successive ti
 node voltage was steady, so a current read at one instant was wrong by a factor of two. Every run now
 uses Gear integration (``[spice] options`` in ``signoff/kusnap.toml``).
 
+**The input-level bench read one crossing where hold toggles many times.** At fast a 5 ms en ramp holds
+en between 369 and 409 mV for about 0.3 ms, and there the start-up leg pulls hold up and lets it go again
+about 20 times, so the bench's single-crossing search failed and the datasheet lost its input levels
+(inputs, full sign-off run). VIL is now the lowest en at which hold is low on either ramp and VIH the
+highest en at which hold is high or the current is short, which bound the toggling region from outside.
+
 ## Schmitt trigger and buffer
 
 **The trigger tripped late, by about 0.12 V at each threshold, and squeezed the trim range.** The first
