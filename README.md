@@ -245,7 +245,7 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 | trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.05 (code 19) | +0.17 (code 40) | +0.28 (code 7) |
 | trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.74 | 0.91 | 0.69 |
 | trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3832 | −3991 | −2805 |
-| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.8 to +7.7 | **−8.6 to +15.3** | **−2.8 to +15.1** |
+| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.8 to +7.7 | **−8.6 to +15.3** | **−2.4 to +15.0** |
 | drift | VLH over the grid (mV) | at least 2φ | 257 to 313 | 151 to 266 | 312 to 356 |
 | drift | VDD − VHL over the grid (mV) | at least 2φ | 110 to 135 | 144 to 180 | 72 to 102 |
 | clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.05 | −8.5 (a) | +4.8 (a) |
