@@ -287,7 +287,7 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - The engine took 11 566 cells and 77 944 µm² for 13-bit counts, 4.7 times the drawn analog core.
      - moderate
      - One shared adder with shift-and-add multiplication and division by repeated subtraction, run
-       over many crystal cycles of the 62.5 ms window: 3783 cells and 29 769 µm² (``cal_flow``).
+       over many crystal cycles of the 62.5 ms window: 3776 cells and 29 835 µm² (``flow/cal_flow.py``).
      - row ``cal_cells`` (``cal_flow.cell_count``, at most 5000); ``cal_routed`` and ``cal_slack``.
    * - R5-1
      - A write timed in crystal cycles (31.25 ns) cannot flip 0.60 V latches behind a level shifter at ss,

@@ -234,8 +234,9 @@ breaks the rule on purpose and must end at another code. ``cal_flow`` takes the 
 kit's stock OpenROAD flow and prints its route violations, its setup and hold slack at the slow and
 fast Liberty corners, and its cell count and area.
 
-The engine's figures from ``signoff sim signoff/kusnap.toml cal_flow -j 2`` (extracted layout of the
-routed engine, 778 s of wall time) are listed below. The cell count includes 864 tap cells and no fill.
+The engine's figures from ``python3 flow/cal_flow.py`` (extracted layout of the routed engine, placement
+density 0.45, 377 s of wall time on 2 threads) are listed below. The cell count includes the tap cells
+and no fill.
 
 .. list-table::
    :header-rows: 1
@@ -247,12 +248,12 @@ routed engine, 778 s of wall time) are listed below. The cell count includes 864
    * - setup slack, ss, 100 °C, 1.60 V
      - 8.04 ns
    * - hold slack, ss, 100 °C, 1.60 V
-     - 0.484 ns
+     - 0.440 ns
    * - setup slack, ff, −40 °C, 1.95 V
      - 9.27 ns
    * - hold slack, ff, −40 °C, 1.95 V
-     - 0.111 ns
+     - 0.105 ns
    * - standard cells
-     - 3783
+     - 3776
    * - standard-cell area
-     - 29 769 µm²
+     - 29 835 µm²

@@ -17,7 +17,9 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.55
+# spread within the same die: at 0.55 detailed routing took 9 of the flow's 13 minutes clearing a few
+# lingering violations, at 0.45 the whole flow takes about 6
+export PLACE_DENSITY    = 0.45
 
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100

@@ -217,11 +217,11 @@ rules, ports and the latch bank are described in `doc/recalibration.rst`.
 | cal_reset_write (p) | writes cut by domain-off and reset that end at neither the old nor the new code | 0 | 0 of 37 |
 | cal_reset_broken_rule (p) | a reset one cycle after domain-off, against the rule, seen to end at another code | at least 1 | 1 |
 | cal_routed | violations left after routing in the stock sky130hd flow | 0 | 0 |
-| cal_slack | worst setup and hold slack, ss and ff Liberty alone, 5 % derate (ns) | at least 0 | 0.111 (hold at ff) |
-| cal_cells (p) | standard cells after the flow, tap cells included | at most 5000 | 3783 |
+| cal_slack | worst setup and hold slack, ss and ff Liberty alone, 5 % derate (ns) | at least 0 | 0.105 (hold at ff) |
+| cal_cells (p) | standard cells after the flow, tap cells included | at most 5000 | 3776 |
 
-The figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset cal_flow --corner tt` (29 769 µm²
-of standard cells; `flow/cal_flow.py`, 13 minutes on 2 threads). The engine took 11 566 cells and
+The bench and reset figures come from `signoff sim signoff/kusnap.toml cal_bench cal_reset --corner tt`, and
+the flow's from `python3 flow/cal_flow.py` (29 835 µm² of standard cells, 377 s on 2 threads). The engine took 11 566 cells and
 77 944 µm² with parallel arithmetic. The planted fault `cal_probe_left_on_trim` leaves the probe code on
 TRIM after a failed calibration, and `cal_bench` catches it in the stuck-sleep-clock case.
 
@@ -396,7 +396,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make model` | builds the behavioural model's 64-code sweep into `build/model/` (the model testbenches run it) |
 | `make signoff` | `signoff run` on every configuration in `signoff/`, every check at every corner |
 | `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
-| `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 13 minutes on 2 threads) |
+| `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 6 minutes on 2 threads) |
 | `make spread` | the whole timer at codes 0 and 63 over 24 mismatch samples at slow and fast, outside CI; writes `spread/last_run.txt` |
 | `make datasheet RUN=build/signoff/kusnap` | writes `doc/datasheet.rst` and its curves from a whole sign-off run of the committed tree |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |

@@ -268,8 +268,9 @@ now accept the kept code on its measured error within ±1.5 % instead (see Produ
 its own operand multiplexers into 71-bit registers, and the multiplier inputs held constant products of
 the code (44·x, 107·x) in logic. The engine now has one adder, a shift-and-add multiply driven by two short
 programs and a quotient found by repeated subtraction, and the step check was rewritten as
-D(x) = 2772·n63 + x·G so that D(x) fits in 24 bits and every product in 64. The engine now takes 3783
-cells, 864 of them taps, and 29 769 µm² (cal_flow).
+D(x) = 2772·n63 + x·G so that D(x) fits in 24 bits and every product in 64. The engine then took 3783
+cells, 864 of them taps, and 29 769 µm² (cal_flow), and 3776 cells and 29 835 µm² once placed at a
+density of 0.45 (``flow/cal_flow.py``).
 
 **A doubled count was clamped and accepted.** With every count doubled (a level shifter that counts both
 edges) f(0) read above 32.0 kHz and the engine clamped to code 0 with ``out_of_range``, and on a slow part
