@@ -8,11 +8,18 @@ A three-stage buffer drives CLK rail to rail and closes the trigger's hysteresis
 trimmed once at production test at 27 °C and 0.60 V, and the radio recalibrates it against its crystal
 with the recalibration engine, whose accepted code is held in always-on latches.
 
-Every figure below names the run that made it and says whether it comes from the model, the schematic
-or the extracted core. "Extracted core" means that the DAC, the reference mirror and the trigger are
-Magic's capacitance-only extraction of the drawn layout, while the resistor, the start-up leg, the ramp
-with Ct and the buffer are schematic with junction areas and estimated wire loads. Unless a row says
-otherwise, the runs are those of ``signoff run signoff/kusnap.toml`` (the sign-off run).
+Every measured figure on this page was written by ``doc/datasheet.py`` from one whole run of
+``signoff run signoff/kusnap.toml`` on this tree.
+
+:Run folder: ``build/signoff/kusnap``
+:Verdict: SIGNOFF OPEN
+:Inputs: 23 files, each unchanged since the run (digest ``13fe32e6a2f6``)
+
+The Source column names the bench and says whether the figure comes from the model, the schematic or
+the extracted core. "Extracted core" means that the DAC, the reference mirror and the trigger are Magic's
+capacitance-only extraction of the drawn layout, while the resistor, the start-up leg, the ramp with Ct
+and the buffer are schematic with junction areas and estimated wire loads. "Extracted trigger" is the
+trigger's extraction with the schematic buffer and its flop load.
 
 Pins
 ----
@@ -64,15 +71,38 @@ Operating conditions
      - 
 
 The corners are tt (0.60 V, 27 °C), slow (ss transistors, high R and C, 0.57 V, 0 °C) and fast (ff
-transistors, low R and C, 0.63 V, 70 °C). Minimum and maximum below are the least and greatest over the
-three corners, at the conditions stated.
+transistors, low R and C, 0.63 V, 70 °C). A row at 27 °C and 0.60 V is run at each corner's process
+with that supply and temperature, and a row at the corner's own supply and temperature uses the
+corner's. Min and Max are the least and greatest value over the corners that the row runs, at the
+conditions stated, and Typ is the value at tt.
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Max
+     - Basis
+   * - ``vdd`` to ``vss``
+     - 1.8 V
+     - nfet_01v8_lvt, pfet_01v8_lvt and nfet_01v8 are 1.8 V devices
+   * - ``en``, ``trim0`` to ``trim5`` to ``vss``
+     - 1.8 V
+     - the inputs drive gates of the same 1.8 V devices
+
+The device classes are those of *XSCHEM Device symbols for the Google-Skywater SKY130 Process Design
+Kit (PDK)*, section "Device list", in the kit's xschem library. That document gives no separate
+absolute maximum, no voltage limit for cap_mim_m3_1 or res_xhigh_po and no storage temperature, so none
+is given here, and no stress test was run.
 
 Electrical characteristics
 --------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 22 9 9 9 7 24
+   :widths: 28 24 8 8 8 7 17
 
    * - Parameter
      - Conditions
@@ -82,40 +112,61 @@ Electrical characteristics
      - Unit
      - Source
    * - Frequency at code 0
-     - 27 °C, 0.60 V, each process
+     - 27 °C, 0.60 V
      - 17.96
      - 22.48
      - 27.64
      - kHz
      - ``bracket``, extracted core
    * - Frequency at code 63
-     - 27 °C, 0.60 V, each process
+     - 27 °C, 0.60 V
      - 39.66
      - 53.36
      - 67.06
      - kHz
      - ``bracket``, extracted core
    * - Frequency step from one code to the next
-     - 27 °C, 0.60 V, each process
-     - 0.70
-     - 1.5
-     - 
+     - 27 °C, 0.60 V, codes 0 to 63
+     - 0.81
+     -
+     - 2.30
      - %
      - ``model_agree``, model
-   * - Error after the production trim
-     - 27 °C, 0.60 V, each process
+   * - Error from 32.0 kHz after the production trim
+     - 27 °C, 0.60 V
      - +0.05
      - +0.05
      - +0.28
      - %
-     - ``trim``, extracted core (codes 19, 40, 7)
-   * - Frequency deviation, code fixed
+     - ``trim``, extracted core
+   * - Code kept by the production trim
+     - 27 °C, 0.60 V
+     - 7
+     - 19
+     - 40
+     -
+     - ``trim``, extracted core
+   * - Error from 32.0 kHz of the trimmed part
+     - corner's own supply and temperature
+     - −8.47
+     - +0.05
+     - +4.83
+     - %
+     - ``clock``, extracted core
+   * - Frequency deviation, code fixed at its trim
      - 0.57 to 0.63 V, 0 to 70 °C
      - −8.6
-     - −2.8 to +7.7
+     -
      - +15.3
      - %
-     - ``drift``, extracted core; misses ±10 % at slow and fast
+     - ``drift``, extracted core
+   * - Supply power, code 63
+     - 27 °C, 0.60 V
+     - 68.1
+     - 87.1
+     - 162.7
+     - nW
+     - ``power``, extracted core
    * - Supply power, code 63
      - corner's own supply and temperature
      - 59.8
@@ -127,28 +178,35 @@ Electrical characteristics
      - corner's own supply and temperature
      - 0.12
      - 0.32
-     - 14.7
+     - 14.67
      - nA
      - ``power``, extracted core
    * - First full period after a 10 µs supply ramp
-     - code 0 (code 63)
-     - 96 (36)
-     - 152 (54)
-     - 200 (85)
+     - code 0
+     - 96
+     - 152
+     - 200
      - µs
      - ``startup``, extracted core
-   * - First full period after a 10 µs supply ramp, 50 mismatch samples
-     - slow, code 0
-     - 184
-     - 
-     - 219
+   * - First full period after a 10 µs supply ramp
+     - code 63
+     - 36
+     - 54
+     - 85
      - µs
-     - ``mc_start``, extracted core
+     - ``startup``, extracted core
    * - First full period after ``en`` rises from 1 ms low
-     - code 0 (code 63)
-     - 94 (32)
-     - 125 (40)
-     - 134 (62)
+     - code 0
+     - 94
+     - 125
+     - 134
+     - µs
+     - ``startup``, extracted core
+   * - First full period after ``en`` rises from 1 ms low
+     - code 63
+     - 32
+     - 40
+     - 62
      - µs
      - ``startup``, extracted core
    * - Reference settling within 5 %
@@ -158,76 +216,41 @@ Electrical characteristics
      - 60
      - µs
      - ``ref_start``, extracted core
-   * - ``clk`` low and high levels
+   * - Reference settling within 5 %
+     - after ``en`` rises
+     - 18
+     - 30
+     - 48
+     - µs
+     - ``ref_start``, extracted core
+   * - ``clk`` low level
      - trimmed, corner's own supply and temperature
-     - −4.0 and 573
-     - −1.3 and 603
-     - −2.9 and 631
+     - −4.0
+     - −1.3
+     - −1.3
+     - mV
+     - ``clock``, extracted core
+   * - ``clk`` high level
+     - trimmed, corner's own supply and temperature
+     - 573
+     - 602
+     - 631
      - mV
      - ``clock``, extracted core
    * - ``clk`` rise time, 10 to 90 %
-     - code 63
+     - code 63, corner's own supply and temperature
      - 14
      - 28
      - 182
      - ns
      - ``power``, extracted core
-   * - ``clk`` fall time, 10 to 90 %
-     - code 63
+   * - ``clk`` fall time, 90 to 10 %
+     - code 63, corner's own supply and temperature
      - 4
      - 13
      - 45
      - ns
      - ``power``, extracted core
-   * - Trigger thresholds VLH and VHL
-     - 0.60 V, 27 °C (static)
-     - 
-     - 288 and 491
-     - 
-     - mV
-     - ``trips`` in ``signoff/kusnap_core.toml``, extracted trigger
-   * - Hysteresis VHL − VLH
-     - each corner's own supply and temperature (static)
-     - 184
-     - 203
-     - 
-     - mV
-     - ``trips`` in ``signoff/kusnap_core.toml``, extracted trigger
-   * - Hysteresis, 50 mismatch samples
-     - slow, 0.57 V, 0 °C
-     - 211
-     - 
-     - 265
-     - mV
-     - ``mc_start``, extracted core
-   * - Hysteresis temperature coefficient
-     - 0 to 70 °C, 0.60 V
-     - −3211
-     - −2381
-     - −1975
-     - ppm/K
-     - ``ekv``, extracted trigger; φ rises +3259 ppm/K
-   * - σ(f) over mismatch
-     - 27 °C, 0.60 V, codes 0 and 63
-     - 3.7
-     - 
-     - 5.0
-     - %
-     - ``bracket``, 24 samples at slow and fast, extracted core
-   * - f(63)/f(0) over 50 mismatch samples
-     - 27 °C, 0.60 V
-     - 2.18
-     - 2.36
-     - 2.46
-     - 
-     - ``model_mc``, model
-   * - Period jitter, rms (estimate)
-     - code 0, corner's own supply and temperature
-     - 19.6 (412)
-     - 22.2 (477)
-     - 25.9 (692)
-     - ns (ppm)
-     - ``jitter``, extracted trigger; see below
    * - Duty cycle of ``clk``
      - trimmed, corner's own supply and temperature
      - 44.6
@@ -235,22 +258,236 @@ Electrical characteristics
      - 46.9
      - %
      - ``clock``, extracted core
+   * - Trigger threshold VLH
+     - static, corner's own supply and temperature
+     - 223
+     - 288
+     - 357
+     - mV
+     - ``trips``, extracted trigger
+   * - Trigger threshold VHL
+     - static, corner's own supply and temperature
+     - 425
+     - 491
+     - 541
+     - mV
+     - ``trips``, extracted trigger
+   * - Hysteresis VHL − VLH
+     - static, corner's own supply and temperature
+     - 184
+     - 203
+     - 203
+     - mV
+     - ``trips``, extracted trigger
+   * - Hysteresis temperature coefficient
+     - 0 to 70 °C, 0.60 V
+     - −3211
+     - −2381
+     - −1975
+     - ppm/K
+     - ``ekv``, extracted trigger
+   * - Period jitter, rms (estimate)
+     - code 0, corner's own supply and temperature
+     - 34.0
+     - 37.5
+     - 39.1
+     - ns
+     - ``jitter``, extracted core
+   * - Period jitter, rms, relative (estimate)
+     - code 0, corner's own supply and temperature
+     - 716
+     - 804
+     - 1045
+     - ppm
+     - ``jitter``, extracted core
 
-The model figures come from ``model_mc`` and ``model_agree``, whose block testbenches run on the
-extracted core at the same corner and mismatch sample. One of the 50 mismatch samples steps down by
-0.23 to 0.37 % from code 31 to code 32 at every corner (listed in ``signoff/pending``); every other
-sample rises at every code.
+Input levels
+------------
+
+The input levels are read on slow ramps of ``en`` and ``trim5`` through 10 kΩ (``bench/inputs.py``).
+VIL of ``en`` is the highest level at which Ct is still held at vss, on a rising and a falling ramp.
+VIH of ``en`` is the lowest level above which the code 0 charging current stays within half a step of
+its value with ``en`` at ``vdd``. For ``trim5`` the two levels are where the charging current has moved
+by half a step of the 32 that ``trim5`` switches, from either end. The levels of ``trim0`` to ``trim4``
+are not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 8 8 8 7 17
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - ``en`` input low level VIL
+     - corner's own supply and temperature
+     - 185
+     - 310
+     - 368
+     - mV
+     - ``inputs``, extracted core
+   * - ``en`` input high level VIH
+     - corner's own supply and temperature
+     - 406
+     - 429
+     - 603
+     - mV
+     - ``inputs``, extracted core
+   * - ``trim5`` input low level VIL
+     - corner's own supply and temperature
+     - 95
+     - 195
+     - 275
+     - mV
+     - ``inputs``, extracted core
+   * - ``trim5`` input high level VIH
+     - corner's own supply and temperature
+     - 522
+     - 533
+     - 546
+     - mV
+     - ``inputs``, extracted core
+
+Mismatch
+--------
+
+Mismatch rows run fixed-seed samples. The slow rows are at 0.57 V and 0 °C, the others at 27 °C and
+0.60 V at each corner that the row names. σ(f)/f is the standard deviation of the samples' frequency
+over their mean, at each corner, and Min and Max are taken over those corners. The whole timer's own
+spread, over 24 transistor-level samples at slow and fast, is recorded outside CI by ``make spread``
+(``spread/last_run.txt``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 8 8 8 7 19
+
+   * - Parameter
+     - Corners and conditions
+     - Samples
+     - Min
+     - Max
+     - Unit
+     - Source
+   * - First full period after a 10 µs supply ramp
+     - slow, slow, code 0
+     - 50
+     - 184
+     - 219
+     - µs
+     - ``mc_start``, extracted core
+   * - Hysteresis VHL − VLH
+     - slow, slow
+     - 50
+     - 211
+     - 265
+     - mV
+     - ``mc_start``, extracted core
+   * - Lowest ``clk`` level, share of ``vdd``
+     - slow, slow
+     - 50
+     - 0.0
+     - 0.0
+     - %
+     - ``mc_start``, extracted core
+   * - Highest ``clk`` level, share of ``vdd``
+     - slow, slow
+     - 50
+     - 100.0
+     - 100.0
+     - %
+     - ``mc_start``, extracted core
+   * - σ(f)/f at code 0, model
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - 4.3
+     - 4.7
+     - %
+     - ``model_mc``, model
+   * - σ(f)/f at code 63, model
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - 4.1
+     - 4.4
+     - %
+     - ``model_mc``, model
+   * - Frequency at code 0
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - 16.27
+     - 30.47
+     - kHz
+     - ``model_mc``, model
+   * - Frequency at code 63
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - 36.28
+     - 74.07
+     - kHz
+     - ``model_mc``, model
+   * - f(63)/f(0)
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - 2.18
+     - 2.46
+     -
+     - ``model_mc``, model
+   * - Smallest frequency step from one code to the next
+     - tt, slow, fast, 27 °C, 0.60 V
+     - 50
+     - −0.37
+     - +0.94
+     - %
+     - ``model_mc``, model
+
+The model's figures come from ``model_mc``, whose block testbenches run on the extracted core at the
+same corner and mismatch sample. A negative smallest step is a step down, which ``signoff/pending``
+lists with the sample and code where it occurs.
+
+Power by corner
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Supply power, code 63, 27 °C and 0.60 V
+     - nW
+     - 87.1
+     - 68.1
+     - 162.7
+     - ``power``, extracted core
+   * - Supply power, code 63, corner's own supply and temperature
+     - nW
+     - 87.1
+     - 59.8
+     - 452.5
+     - ``power``, extracted core
+   * - Supply current, ``en`` low, corner's own supply and temperature
+     - nA
+     - 0.32
+     - 0.12
+     - 14.67
+     - ``power``, extracted core
 
 Frequency and trim
 ------------------
 
-Codes 0 and 63 bracket 32.0 kHz at every process corner and in all 50 mismatch samples of the model at
-each corner (f(0) at most 30.47 kHz, f(63) at least 36.28 kHz, ``model_mc``). The period is
+Over the 50 mismatch samples of the model at each corner, f(0) is at most 30.47 kHz
+and f(63) at least 36.28 kHz (``model_mc``). The period is
 
     T = Ct·ΔV·(1/Ich + 1/Idis) + td,f·(1 + Idis/Ich) + td,r·(1 + Ich/Idis),
 
-with Ich and Idis proportional to 44 + code. The model follows the transistors within −1.27 to +0.65 %
-at its own trimmed code, at each corner's own supply and temperature (``model_agree``).
+with Ich and Idis proportional to 44 + code. The model follows the transistors within
+−1.27 to +0.65 % at its own trimmed code, at each corner's own
+supply and temperature (``model_agree``).
 
 Main curves
 -----------
@@ -280,10 +517,13 @@ Thresholds
 
 The trigger's thresholds are sized with the EKV weak-inversion expressions of *Weak Inversion Model of
 an Inverting CMOS Schmitt Trigger* (Nowbahari, Marchetti and Azadmehr, ICCCAS 2022, section II), with
-slope factors and I0 read from the kit's devices (``ekv``). At tt the prediction lies within 13 to 21 mV
-of the simulated VHL and 29 to 35 mV of VLH from 0.50 to 0.65 V; at fast it is 38 to 54 mV and 51 to
-73 mV off (stretch rows ``ekv_vhl`` and ``ekv_vlh``, missed). The window falls with temperature, against
-the thermal voltage, because ln Λ of the sizing is negative.
+slope factors and I0 read from the kit's devices (``ekv``). At tt the prediction lies
+13 to 21 mV from the simulated VHL and
+29 to 35 mV from VLH over 0.50 to 0.65 V, and at fast
+38 to 54 mV and 51 to
+73 mV, against 20 mV for the stretch rows ``ekv_vhl`` and ``ekv_vlh``. The
+window VHL − VLH moves by −3211 to −1975 ppm/K over the corners while the
+thermal voltage moves by +3259 ppm/K (``ekv``), because ln Λ of the sizing is negative.
 
 Period jitter
 -------------
@@ -291,10 +531,14 @@ Period jitter
 ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is
 an estimate. ``bench/jitter.py`` biases the trigger, with its buffer and flop load, 2 mV short of each
 trip on the branch that leads to it, runs ``.noise`` from 1 kHz to 1 GHz on the trigger output, refers
-the noise to the input through the gain at 1 kHz (153 µV at VHL and 117 µV at VLH at tt), and divides it
-by the ramp's slope I/Ct at code 0 at that trip. The two trips are added in quadrature. The estimate
-leaves out the noise of the reference and the DAC, which is slow against the period, and it is not
-checked against a transient with injected noise.
+the noise to the input through the gain at 1 kHz (153 µV at VHL and
+117 µV at VLH at tt), and divides it by the ramp's slope I/Ct at code 0 at that trip.
+The charge and discharge devices' own drain-current noise, from a ``.noise`` run of the ramp at its
+operating point, is integrated on Ct over each half period (121 µV over the
+charging half and 238 µV over the discharging half at tt) and divided by the same
+slopes. The four parts are added in quadrature. The estimate leaves out the noise of the reference and
+the DAC, which is slow against the period, and it is not checked against a transient with injected
+noise.
 
 Area
 ----
@@ -305,29 +549,34 @@ Area
    * - Block
      - Size (µm)
      - Area (µm²)
+     - Source
    * - ``kusnap_dac``
      - 122.3 × 100.2
-     - 12 251
+     - 12251
+     - ``kusnap_dac`` bounding box, drawn layout
    * - ``kusnap_refmirror``
      - 96.7 × 42.3
-     - 4 091
+     - 4091
+     - ``kusnap_refmirror`` bounding box, drawn layout
    * - ``kusnap_schmitt``
      - 15.6 × 26.6
      - 416
+     - ``kusnap_schmitt`` bounding box, drawn layout
 
-The areas are the bounding boxes that ``signoff run signoff/kusnap_core.toml`` reports for the drawn
-layouts. Ct (23.2 × 23.2 µm of cap_mim_m3_1, over other devices), the resistor (res_xhigh_po, w=0.35,
-l=583), the start-up leg, the ramp and the buffer are not drawn.
+The areas are the bounding boxes of the drawn layouts. Ct (23.2 × 23.2 µm of cap_mim_m3_1, over other
+devices), the resistor (res_xhigh_po, w=0.35, l=583), the start-up leg, the ramp and the buffer are not
+drawn.
 
 Production procedure
 --------------------
 
 At one insertion (27 °C, 0.60 V) the tester reads the frequency at codes 0 and 63, fits the period
-equation through them and reads the code that it gives and the neighbour across 32.0 kHz. It keeps the
-nearer of the two. The part fails on a reversed slope, a ratio f(63)/f(0) outside 2.0 to 2.5, a target
-outside the range, a garbled reading, neighbours that do not bracket 32.0 kHz, a step between them
-outside half to twice the equation's step, or a kept code more than 0.75 of the equation's local step
-from the target. The procedure is ``prodtest/procedure.py``, and ``make run`` trims the typical part
+equation through them and reads the code that it gives. It then walks one code at a time toward
+32.0 kHz, at most three codes, until two adjacent codes bracket the target, and keeps the nearer of the
+two. The part passes when the kept code reads within ±1.5 % of 32.0 kHz. It fails on a reversed slope, a
+ratio f(63)/f(0) outside 2.0 to 2.5, a target outside the range, a garbled reading, a walk reading that
+does not move toward the target, no bracket after three codes, or a step between the bracketing codes
+outside half to twice the equation's step. The procedure is ``prodtest/procedure.py``, and ``make run`` trims the typical part
 with it.
 
 Recalibration
@@ -339,25 +588,100 @@ counting CLK edges over 2 000 000 cycles of a 32 MHz crystal. Integration follow
 - TRIM comes from the trim latch bank on the 0.60 V always-on rail, which is loaded with the production
   code at power-up and written only with a code that the engine accepted. The engine's override and
   write are isolated while the 1.8 V domain is off or in reset, so TRIM keeps the latched code.
-- ``busy`` is high from the first probe code until the latched code is back on TRIM. The probe codes
-  include 0 and 63, so the wake-up counter, which CLK clocks throughout, must be reloaded from crystal
-  time when ``busy`` falls.
+- The engine first counts the code already on TRIM and fails, without applying a probe code, unless
+  that count lies within ±12 % of the target (1760 to 2240 counts), which a doubled or halved count
+  cannot meet.
+- ``busy`` is high from ``start`` until the latched code is back on TRIM. The probe codes include 0 and
+  63, so the wake-up counter, which CLK clocks throughout, must be reloaded from crystal time when
+  ``busy`` falls.
+- A write holds ``cal_code`` from before ``cal_write`` rises until ``cal_override`` falls. ``cal_write``
+  is high for 4 µs and ``cal_override`` falls 4 µs after it. The radio must drop ``domain_on`` at least
+  4 µs before ``rst_n`` or any fall of its 1.8 V supply. ``rst_n`` asserts at once and is released
+  through a two-flop synchroniser on ``xtal_clk``.
 - When 32.0 kHz lies outside the part's range, which a fast part meets at 70 °C and 0.57 V, the engine
   clamps to the end code and raises ``out_of_range``. On any other failure it restores the latched code
   and raises ``failed``.
 
-The latch bank is six level-sensitive latches, an isolation AND gate on each control input and a
-multiplexer, in the 0.60 V always-on domain with level shifters on the engine's outputs. It exists as
-RTL only, because the kit has no cell library characterised at 0.60 V (listed in ``signoff/pending``).
-``cal_bench`` (0 failed checks) runs the engine and the bank around the model for a typical, a fast and
-a slow part at 27 °C and 70 °C, a part out of range hot, a garbled count and the 1.8 V domain switched
-off during a calibration; ``cal_reset`` (0 unknown outputs) resets them in Icarus.
+The latch bank (``rtl/kusnap_trim_latch.sv``) is six level-sensitive latches, an isolation AND gate on
+each control input and a multiplexer, in the 0.60 V always-on domain with level shifters on the
+engine's outputs. It exists as RTL only, because the kit has no cell library characterised at 0.60 V
+(listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``por_load``
+     - in
+     - loads ``prod_code`` into the latches while high, from the always-on power controller
+   * - ``prod_code[5:0]``
+     - in
+     - code kept by the production trim
+   * - ``domain_on``
+     - in
+     - high while the 1.8 V domain is on and out of reset; low isolates ``cal_override`` and ``cal_write``
+   * - ``cal_override``
+     - in
+     - from the engine, puts ``cal_code`` on ``trim``
+   * - ``cal_write``
+     - in
+     - from the engine, writes ``cal_code`` into the latches
+   * - ``cal_code[5:0]``
+     - in
+     - from the engine, probe code or accepted code
+   * - ``trim[5:0]``
+     - out
+     - to ``trim0`` to ``trim5`` of the macro
+
+``cal_bench`` runs the engine and the bank around the model for a typical, a fast and a slow part at
+27 °C and 70 °C, parts with a base of 40 and 52 units and with doubled delays, a part out of range hot,
+doubled and halved counts on slow and fast parts, a stuck and a chattering sleep clock and the 1.8 V
+domain switched off during a calibration, and compares each kept code with the production procedure on
+the same sweep. ``cal_reset`` resets the engine in Icarus and cuts 37 writes by domain-off and then
+reset, every 0.5 µs through the write. Their results are rows ``cal_bench``, ``cal_bench_cases``,
+``cal_reset`` and ``cal_reset_write`` of the sign-off run.
 
 The engine goes through the kit's stock OpenROAD flow on sky130hd (``flow/cal_flow.py``) at 32 MHz
-with a 5 % derate. It routes with no violation in 11 566 cells (77 944 µm² of cells), and each Liberty
-corner timed alone gives 7.63 ns of setup and 0.64 ns of hold slack at ss, 1.60 V, 100 °C and 9.11 ns
-and 0.13 ns at ff, 1.95 V, −40 °C (``signoff sim signoff/kusnap.toml cal_flow``, the flow's
-``sta_slow.log`` and ``sta_fast.log``). The datapath is 71 bits wide, which sets the area, not the timing.
+with a 5 % derate. Each Liberty corner is timed alone on the routed netlist with its parasitics, from
+the flow's ``sta_slow.log`` and ``sta_fast.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Unit
+     - Source
+   * - Standard cells
+     - 3776
+     -
+     - ``cal_flow``, routed engine
+   * - Standard-cell area
+     - 29835
+     - µm²
+     - ``cal_flow``, routed engine
+   * - Violations after routing
+     - 0
+     -
+     - ``cal_flow``, routed engine
+   * - Setup slack, ss, 1.60 V, 100 °C
+     - 8.04
+     - ns
+     - ``cal_flow``, routed engine
+   * - Hold slack, ss, 1.60 V, 100 °C
+     - 0.44
+     - ns
+     - ``cal_flow``, routed engine
+   * - Setup slack, ff, 1.95 V, −40 °C
+     - 9.27
+     - ns
+     - ``cal_flow``, routed engine
+   * - Hold slack, ff, 1.95 V, −40 °C
+     - 0.10
+     - ns
+     - ``cal_flow``, routed engine
 
 Silicon caveats
 ---------------
@@ -369,12 +693,14 @@ Silicon caveats
   Ct, the resistor, the ramp and the buffer carry no extracted parasitics.
 - Extraction is capacitance only. At nanoamperes the wire resistance does not move the bias points, but
   it is not simulated.
-- The drift row misses ±10 % at slow and fast, because the trigger's window falls with temperature by
-  −2000 to −3200 ppm/K while the thermal voltage rises (``doc/attempts/drift.md``).
-- The first full period after start-up at code 63 is 12 to 18 % short, because the DAC input line
-  overshoots at release.
-- One of 50 mismatch samples of the model steps down from code 31 to code 32, so a part can be
-  non-monotonic at that carry; the production procedure then fails it or keeps the nearer code.
+- With the code fixed, frequency moves by −8.6 to +15.3 % over supply and
+  temperature, against ±10 % in the specification's drift row, because the trigger's window moves with
+  temperature by −3211 to −1975 ppm/K while the thermal voltage rises
+  (``doc/attempts/drift.md``).
+- The first full period after start-up at code 63 is shorter than the settled period, because the DAC
+  input line overshoots at release.
+- A mismatch sample can step down at a carry of the DAC (the smallest step in the mismatch table), so a
+  part can be non-monotonic there; the production procedure then fails it or keeps the nearer code.
 - The trim latch bank, its isolation and the level shifters on the 0.60 V rail exist as RTL only.
 - The period jitter is an estimate from ``.noise``.
 

@@ -400,6 +400,12 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `make spread` | the whole timer at codes 0 and 63 over 24 mismatch samples at slow and fast, outside CI; writes `spread/last_run.txt` |
 | `make datasheet RUN=build/signoff/kusnap` | writes `doc/datasheet.rst` and its curves from a whole sign-off run of the committed tree |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
-| `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/` |
+| `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/`, and prints its wall time and its CPU time |
 
 One bench at one corner runs with `signoff sim signoff/kusnap.toml BENCH --corner tt`.
+
+`.ci/run` prints its wall time and its CPU time, the user and system time of the script and of every
+process that it waited for. A clean clone of this tree with an empty HOME took 1256 s of wall time and
+6900 s (115 minutes) of CPU on 8 cores, which is about 58 minutes of CPU per core on a machine of 2.
+Sweeps that no row of the specification needs run outside CI (`make spread`, `make crossings`) and
+their results are committed. The datasheet was written by `make datasheet` from that run.
