@@ -5,7 +5,7 @@ from pathlib import Path
 
 UNIT = dict(w=2, l=10)
 INPUT = dict(w=170, l=0.25)
-SWITCH = dict(w=1, l=0.5)
+SWITCH = dict(w=0.5, l=2)  # for each unit of its group
 CHARGE_BIAS = dict(w=64, l=8)
 DISCHARGE_MIRROR = dict(w=32, l=8)
 DISCHARGE_BIAS = dict(w=16, l=4)
@@ -32,9 +32,13 @@ def netlist():
             note = "20 um2 holds a unit to 3.6 % sigma" if (group, index) == ("base", 0) else ""
             lines.append(device(f"xu_{group}_{index}", f"d_{group}", "in", "vss", "nfet_01v8_lvt", UNIT, note))
     lines += ["", "* group switches"]
+    notes = {"base": "always on, so the base sees the same drain path as the bits",
+             "b5": "w=0.5 l=2 for each unit holds every group's drains at one voltage. One w=1 l=0.5 switch for "
+                   "every group left b5's drains 95 mv below b0's at tt, so b5 read 2.7 % short of 32 units; "
+                   "w=1 l=0.5 for each unit leaked 6 % of every group switched off at ff and 70 c"}
     for group, count, gate in GROUPS:
-        note = "always on, so the base sees the same drain path as the bits" if group == "base" else ""
-        lines.append(device(f"xs_{group}", "vbp", gate, f"d_{group}", "nfet_01v8_lvt", SWITCH, note))
+        size = dict(w=SWITCH["w"] * count, l=SWITCH["l"])
+        lines.append(device(f"xs_{group}", "vbp", gate, f"d_{group}", "nfet_01v8_lvt", size, notes.get(group, "")))
     lines += ["", "* charge and discharge bias",
               device("xpc", "vbp", "vbp", "vdd", "pfet_01v8_lvt", CHARGE_BIAS, "twin of the ramp source, l=8 for its output resistance and matching; w/l 8 holds vbp near 0.32 v at tt, so the units keep their vds"),
               device("xpd", "vbn", "vbp", "vdd", "pfet_01v8_lvt", DISCHARGE_MIRROR, "half of xpc, so the discharge bias branch carries half the dac current and puts less gate on vbp"),

@@ -14,7 +14,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "ip"))
 
-from kusnap_dac import GROUPS, UNIT  # noqa: E402  the dac's netlist generator sets its groups and unit
+from kusnap_dac import GROUPS, SWITCH, UNIT  # noqa: E402  the dac's netlist generator sets its groups and sizes
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -332,6 +332,8 @@ UNIT_TAP_W = 0.34
 UNIT_TAP_GAP = 0.27
 BUS_FIRST, BUS_PITCH, BUS_W = 0.45, 0.46, 0.32
 UNIT_LENGTH = UNIT_L + 2 * SD      # diffusion along x
+SWITCH_START, SWITCH_GAP = 11.0, 1.0
+SWITCH_FINGER_W = 2.0              # narrower where a group's whole switch is narrower
 SPINE = -11.0                      # left edge of the vss spine
 
 
@@ -513,12 +515,26 @@ def draw_dac():
     b.box("met1", min(in_lines) - 0.2, in_rail_y[0], max(in_lines) + 0.2, in_rail_y[1])
     b.label("in", column_x(1) + 5, sum(in_rail_y) / 2)
 
+    # group switches in one row, base first over the bias pfets, each riser clear of the array's buses
+    order = ["base"] + [name for name, _, _ in reversed(GROUPS[1:])]
+    counts = {name: count for name, count, _ in GROUPS}
+    columns = sorted({column for column, _ in bus_span})
+    blocked = [(bus_x(column, 0) - 0.48, bus_x(column, len(GROUPS) - 1) + 0.48) for column in columns]
+    switches, x = {}, SWITCH_START
+    for name in order:
+        while any(low < x + SD / 2 < high for low, high in blocked):
+            x = snap(min(high for low, high in blocked if low < x + SD / 2 < high) + 0.01)
+        total = counts[name] * SWITCH["w"]
+        fingers = max(1, round(total / SWITCH_FINGER_W))
+        switches[name] = Mos(b, x, switch_y, "nfet", total / fingers, SWITCH["l"], fingers=fingers)
+        x = snap(x + switches[name].width + SWITCH_GAP)
+    row_end = x - SWITCH_GAP
+
     # group joiners below the array
-    switch_x = {name: 18.0 + 3.0 * index for index, name in enumerate([name for name, _, _ in GROUPS[1:]] + ["base"])}
     joiner_y = {name: joiner_top - 0.6 * slots[name] for name in slots}
     for name in slots:
         y = joiner_y[name]
-        xs = [switch_x[name] + 0.145]
+        xs = [switches[name].stripe_x(0)]
         for (column, group), (low, high) in bus_span.items():
             if group != name:
                 continue
@@ -528,27 +544,38 @@ def draw_dac():
             b.via(x, y)
         b.box("met1", min(xs) - 0.13, y - 0.16, max(xs) + 0.13, y + 0.16)
 
-    # group switches: source up to the joiner on met2, drain to the vbp rail, gate pad below
+    # sources strapped on li above the diffusion and up to the joiner on met2, drains to the vbp rail on
+    # met1 across the strap, gate pad below
     vbp_y = switch_y + 2.4
-    vbp_rail = b.box("met1", 9.2, vbp_y - 0.2, switch_x["base"] + 1.3, vbp_y + 0.2)
-    b.label("vbp", switch_x["b0"] - 1.0, vbp_y)
+    vbp_rail = b.box("met1", 9.2, vbp_y - 0.2, row_end + 0.3, vbp_y + 0.2)
+    b.label("vbp", switches["base"].stripe_x(0) + 1.0, vbp_y)
+    strap_y = switch_y + SWITCH_FINGER_W + 0.25
     pads = {}
     for name, _, gate in GROUPS:
-        switch = Mos(b, switch_x[name], switch_y, "nfet", 1.0, 0.5)
-        switch.contact(0)
-        drain = switch.contact(1)
-        b.box("met1", drain[0], drain[1], drain[2], vbp_rail[3])
-        source = switch.stripe_x(0)
-        b.via(source, switch_y + 0.5)
-        b.box("met2", source - BUS_W / 2, switch_y + 0.5 - 0.16, source + BUS_W / 2, joiner_y[name] + 0.16)
-        b.via(source, joiner_y[name])
+        switch = switches[name]
+        for index in range(switch.fingers + 1):
+            if index % 2:
+                drain = switch.contact(index)
+                b.box("met1", drain[0], drain[1], drain[2], vbp_rail[3])
+            elif switch.fingers > 1:
+                source = switch.contact(index, top="li" if index else "met1")
+                b.box("li", source[0], source[1], source[2], strap_y + 0.17)
+            else:
+                switch.contact(index)
+        if switch.fingers > 1:
+            last = switch.fingers - switch.fingers % 2
+            b.box("li", switch.stripe_x(0) - 0.085, strap_y, switch.stripe_x(last) + 0.085, strap_y + 0.17)
+        riser = switch.stripe_x(0)
+        b.via(riser, switch_y + switch.w / 2)
+        b.box("met2", riser - BUS_W / 2, switch_y + switch.w / 2 - 0.16, riser + BUS_W / 2, joiner_y[name] + 0.16)
+        b.via(riser, joiner_y[name])
         switch.gate_bar(side="bottom")
-        gx = switch.gate_x(0) + 0.25
+        gx = switch.gate_x(0) + switch.l / 2
         b.via(gx, switch_y - 0.485, cut="mcon")
         pads[name] = b.box("met1", gx - 0.2, switch_y - 0.7, gx + 0.2, switch_y - 0.27)
         if gate != "vdd":
             b.label(gate, gx, switch_y - 0.485)
-    tap_strip(b, SPINE, switch_y - 1.4, switch_x["base"] + 1.5, switch_y - 1.06)
+    tap_strip(b, SPINE, switch_y - 1.4, row_end + 0.3, switch_y - 1.06)
 
     # bias: xpc and xpd share one diffusion, s p s n s p s, in an nwell tapped above and below
     pmos = Mos(b, 1.0, y_bias, "pfet", 16.0, 8.0, fingers=6)
