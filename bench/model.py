@@ -115,6 +115,18 @@ def min_step_pct(periods):
     return min(steps)
 
 
+def carry_step_pct(periods):
+    """The rise of frequency from code 31 to code 32, in %, where b5 alone takes over from b0 to b4."""
+    try:
+        low, high = periods[31], periods[32]
+    except KeyError:
+        raise ModelError(f"the sweep lacks code 31 or 32: codes {sorted(periods)}") from None
+    for code, period in ((31, low), (32, high)):
+        if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+            raise ModelError(f"code {code}: period {period!r} s is not a positive number")
+    return 100.0 * (low / high - 1.0)
+
+
 def end_ratio(periods):
     """f(63) / f(0), which the production procedure needs within 2.0 to 2.5."""
     return periods[0] / periods[63]

@@ -11,6 +11,7 @@ def report(parameters, periods):
     print(f"f_code0_khz = {1e-3 / periods[0]:.4f}")
     print(f"f_code63_khz = {1e-3 / periods[63]:.4f}")
     print(f"min_step_pct = {model.min_step_pct(periods):.4f}")
+    print(f"carry_step_pct = {model.carry_step_pct(periods):.4f}")
     print(f"end_ratio = {model.end_ratio(periods):.4f}")
     print(f"vlh_mv = {1e3 * parameters.vlh:.2f}")
     print(f"vhl_mv = {1e3 * parameters.vhl:.2f}")

@@ -57,6 +57,32 @@ def test_min_step_needs_consecutive_codes():
         model.min_step_pct({0: 1e-6, 2: 0.9e-6})
 
 
+def test_carry_step_is_f32_over_f31():
+    frequencies = [20e3 + 500.0 * code for code in range(64)]
+    frequencies[32] = frequencies[31] * 1.013
+    assert model.carry_step_pct(frequencies_to_periods(frequencies)) == pytest.approx(1.3, abs=1e-9)
+
+
+def test_carry_step_changes_sign_with_the_codes_swapped():
+    periods = frequencies_to_periods([30e3 * 1.01 ** code for code in range(64)])
+    assert model.carry_step_pct(periods) == pytest.approx(1.0, abs=1e-9)
+    periods[31], periods[32] = periods[32], periods[31]
+    assert model.carry_step_pct(periods) == pytest.approx(-1.0 / 1.01, abs=1e-9)
+
+
+@pytest.mark.parametrize("periods", [
+    {code: 1e-6 for code in range(31)},
+    {31: 1e-6},
+    {31: 1e-6, 32: 0.0},
+    {31: -1e-6, 32: 1e-6},
+    {31: math.nan, 32: 1e-6},
+    {31: 1e-6, 32: "0.99e-6"},
+])
+def test_carry_step_refuses_a_short_or_garbled_sweep(periods):
+    with pytest.raises(model.ModelError):
+        model.carry_step_pct(periods)
+
+
 def test_end_ratio_is_f63_over_f0():
     periods = {code: 50e-6 - code * 1e-7 for code in range(64)}
     periods[63] = 20e-6
