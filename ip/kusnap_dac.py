@@ -34,7 +34,8 @@ def netlist():
     lines += ["", "* group switches"]
     notes = {"base": "always on, so the base sees the same drain path as the bits",
              "b5": "w=0.5 l=2 for each unit holds every group's drains at one voltage. One w=1 l=0.5 switch for "
-                   "every group left b5's drains 95 mv below b0's at tt, so b5 read 2.7 % short of 32 units; "
+                   "every group left b5's drains 95 mv below b0's at tt, and b5 read 31.0 units of b0 against 31.7 with "
+                   "these (mean of 50 mismatch samples at tt); "
                    "w=1 l=0.5 for each unit leaked 6 % of every group switched off at ff and 70 c"}
     for group, count, gate in GROUPS:
         size = dict(w=SWITCH["w"] * count, l=SWITCH["l"])

@@ -158,6 +158,18 @@ DAC input diode is w=170 at the same length and the reference output w=96 to fee
 from 48 to 44 units to widen the trim range. A larger reference mirror (w=48 l=6) stalled the reference
 at slow at 12.5 nA and the clock never started, so the mirror was kept.
 
+**The DAC's larger groups read short of their unit count.** Every group ran through one switch of w=1
+l=0.5, so the drains of b5 sat 95 mV below those of b0 at tt (211 against 305 mV, hand deck with
+signoff's settings, not kept), and the units' drain conductance took about 2.5 % off b5. Sample 36 of
+model_mc then stepped down from code 31 to code 32 by −0.23 to −0.37 %. Each switch now has w=0.5 l=2 for
+each unit of its group, so every group's drains sit at one voltage (doc/attempts/monotonic_mismatch.md).
+
+**Switches of w=1 l=0.5 for each unit leaked at ff and 70 °C.** With only about 0.2 V of gate drive on
+an on switch there, a switch that was off let its group's drains rise to 1.9 mV, and that group's units
+passed 6 % of their current. Against the one-switch DAC the current at code 0 rose 10.9 % at ff, 0.63 V
+and 70 °C but 3.9 % at 27 °C and 0.60 V (same hand deck), which added to drift at fast. At half the width
+and l=2 the off drains stay near 0.3 mV.
+
 **ramp_current read a false 9 % change at code 63.** After the code change the bias lines took about
 60 µs to settle on the larger gates, and the deck averaged only 30 µs after it. The code 63 segment now
 waits 90 µs.

@@ -1,9 +1,10 @@
 # monotonic_mismatch
 
 The row asks every one of 50 mismatch samples to rise in frequency at every code (model, 27 °C, 0.60 V,
-at tt, slow and fast). 147 of the 150 runs do. Sample 36 steps down from code 31 to code 32 at every
-corner: −0.36 % at tt, −0.23 % at slow and −0.37 % at fast (model_mc in the sign-off run, model with its
-parameters from the extracted core).
+at tt, slow and fast). Before attempt 1, 147 of the 150 runs did, and sample 36 stepped down from code
+31 to code 32 at every corner: −0.36 % at tt, −0.23 % at slow and −0.37 % at fast (model_mc in the
+sign-off run, model with its parameters from the extracted core). Attempt 1 meets the row at all three
+corners.
 
 ## Analysis
 
@@ -16,10 +17,65 @@ With 3.6 % sigma for one unit (w=2, l=10), the sums of 31 and 32 units spread by
 the carry's margin is about 3.5 sigma, and one sample in 50 below it is more than unit mismatch alone
 predicts. The b5 group also runs its 32 units' current through one switch of w=1, l=0.5, as every group
 does, and at slow the larger groups read up to 5 % below their unit count (the compression that the
-model takes from code 63). Which of these sets sample 36 has not been separated.
+model takes from code 63). Attempt 1 separates the two: the switches took about 2.5 % off b5 against
+b0 in every sample, and unit mismatch did the rest in sample 36.
 
-## Attempts
+## Attempt 1: each group's switch sized with its current
 
-None yet. The candidates are larger units (four times the area halves the sigma, and the array grows to
-about 24 000 µm²), a switch for b5 sized with its current, or a segmented top bit. Each changes the
-drawn DAC and needs the layout, LVS and the model benches again.
+The drain line of each group was read in a hand deck with signoff's ngspice settings (reference, DAC
+and ramp, vc held at 0.39 V while charging, 27 °C, 0.60 V, no mismatch, not kept), with each group alone
+on the base. With one switch of w=1 l=0.5 for every group, the drains of the extracted DAC sat lower the
+larger the group:
+
+| Drains (mV) | base | b0 | b1 | b2 | b3 | b4 | b5 |
+|---|---|---|---|---|---|---|---|
+| tt | 202 | 305 | 290 | 272 | 252 | 232 | 211 |
+| ss | 169 | 240 | 234 | 225 | 212 | 195 | 176 |
+| ff | 233 | 344 | 324 | 304 | 284 | 263 | 242 |
+
+A unit alone in the same settings passes 0.3 % more current for each 10 mV on its drain at tt, so the
+95 mV take about 2.5 % off b5 against b0, which is most of the carry's one-unit margin. The model's currents testbench shows the
+same over the 50 samples of model_mc: before the change b1 to b5 read 0.994, 0.988, 0.986, 0.980 and
+0.968 of b0 for each unit at tt (0.971 for b5 at slow). The rest of b5's shortfall is the common drop of
+vbp with the current, which is the same at codes 31 and 32.
+
+Every switch now has w=0.5 l=2 for each unit of its group (b0 w=0.5, b5 w=16, base w=22), so every
+group's drains sit at one voltage, 281 to 295 mV at tt in the same deck (schematic). The layout draws
+each switch from fingers of w=2, with b0 and b1 as single fingers, in one row below the joiners. The
+plan's w=1 l=0.5 for each unit levels the drains as well, but at ff, 0.63 V and 70 °C an on switch has
+only about 0.2 V of gate drive, and a switch that is off leaks about 6 % of its group's current into the
+units. That current falls away as the code rises, so it added to drift at fast at the low codes. The
+same deck, schematic DAC, code 0:
+
+| Switch for each unit | Drain of a group that is off, ff, 70 °C, 0.63 V (mV) | Code 0 current against before, ff, 70 °C, 0.63 V | ff, 27 °C, 0.60 V |
+|---|---|---|---|
+| one w=1 l=0.5 for each group (before) | 0.1 to 1.8 | | |
+| w=1 l=0.5 | 1.9 | +10.9 % | +3.9 % |
+| w=1 l=2 | 0.65 | +4.9 % | +3.0 % |
+| w=0.5 l=2 (kept) | 0.3 | +2.8 % | +2.4 % |
+| w=0.5 l=4 | 0.2 | +2.0 % | +2.1 % |
+
+The kept switches put 32 µm² of gate on trim5, twice the plan's w=32 l=0.5, so about 0.27 pF.
+
+The row was then run with `signoff sim signoff/kusnap.toml model_mc --corner C -j 3` (50 samples, 27 °C,
+0.60 V, model with its parameters from the extracted core), before and after the change:
+
+| Corner | monotonic_mismatch before | after | carry_step_mismatch, mean and sigma | b5 for each unit of b0, before and after |
+|---|---|---|---|---|
+| tt | −0.36 % | +0.34 % | 0.34 to 2.10 %, 1.15 % and 0.39 % | 0.968, 0.992 |
+| slow | −0.23 % | +0.30 % | 0.30 to 1.88 %, 1.04 % and 0.35 % | 0.971, 0.987 |
+| fast | −0.37 % | +0.36 % | 0.36 to 2.15 %, 1.18 % and 0.40 % | not run, 0.992 |
+
+The "before" figures at fast come from the README's sign-off run, the others from the same command on
+the previous layout. Before the change the carry step read 0.70 ± 0.34 % at tt and 0.72 ± 0.31 % at slow.
+The smallest step of every sample is still at the carry in the worst samples, and the worst is sample 36
+at every corner. The fingers changed the order of the devices in the extracted netlist, so a sample
+number now draws other values than before (sample 36's b0 to b4 read 30.03 units of b0 in place of
+30.74), and only the distributions compare.
+
+The row is met at all three corners and has left `signoff/pending`. Its margin is about three sigma of
+the carry step (2.9 to 3.0). If the step is normally distributed, about one sample in 600 still steps
+down at the carry, and a draw of 50 samples other than the fixed seed's would miss the row at a corner
+about once in 12. Larger units (four times
+the area halves the sigma, and the array grows to about 24 000 µm²) remain the lever if that margin must
+grow.
