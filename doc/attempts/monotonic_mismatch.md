@@ -73,6 +73,32 @@ at every corner. The fingers changed the order of the devices in the extracted n
 number now draws other values than before (sample 36's b0 to b4 read 30.03 units of b0 in place of
 30.74), and only the distributions compare.
 
+The base's drains rose with its switch (202 to 295 mV at tt), so the base passes 2.4 to 3.4 % more
+current and f(0) rose by about as much. The other rows on the DAC's path were run with `signoff sim
+signoff/kusnap.toml bracket trim dac_steps model_agree --corner tt,slow,fast -j 3 --samples 0` and drift
+at slow and fast alike (extracted core), and the mismatch rows come from the model_mc runs above. Figures
+before the change, from the README's runs, are in parentheses.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| bracket_code0 (kHz) | at most 32 | 23.05 (22.48) | 18.32 (17.96) | 28.30 (27.64) |
+| bracket_code63 (kHz) | at least 32 | 54.23 (53.36) | 40.01 (39.66) | 68.24 (67.06) |
+| bracket_code0_mismatch (kHz) | at most 32 | 20.37 to 25.60 | 16.34 to 20.09 | 24.99 to 31.52 (30.47) |
+| bracket_code63_mismatch (kHz) | at least 32 | 48.25 to 59.80 | 36.16 to 43.81 | 60.16 to 76.10 |
+| model_end_ratio | 2.0 to 2.5 | 2.31 to 2.37 | 2.16 to 2.21 | 2.36 to 2.44 |
+| model_trim_yield, misses | 0 | 0 | 0 | 0 |
+| trimmed_frequency (%) | ±1.5 | +0.51, code 18 | +0.30, code 39 | +0.34, code 6 |
+| model_agreement (%) | ±2 | +0.63 (+0.65) | −1.33 (−1.27) | −0.71 (−1.09) |
+| monotonic (%) | at least 0 | 0.89 (0.86) | 0.69 (0.70) | 0.92 (0.89) |
+| dac_carry_step (%) | at least 0 | 1.31 (0.91) | 1.20 (0.98) | 1.28 (1.16) |
+| dac_code63_ratio, core | 2.0 to 2.5 | 2.42 (2.44) | 2.13 (2.15) | 2.24 (2.27) |
+| drift (%), on the pending list | ±10 | | −8.9 to +15.9 (−8.6 to +15.3) | −2.7 to +15.5 (−2.4 to +15.0) |
+
+Every row that was met is still met, but f(0) under mismatch at fast now comes within 1.5 % of its
+32 kHz limit. The charging current's temperature coefficient in trim moved from −3832, −3991 and −2805
+ppm/K to −3796, −3840 and −2824 ppm/K, and drift at slow and fast reads about half a point wider, partly
+because the trim lands one code lower.
+
 The row is met at all three corners and has left `signoff/pending`. Its margin is about three sigma of
 the carry step (2.9 to 3.0). If the step is normally distributed, about one sample in 600 still steps
 down at the carry, and a draw of 50 samples other than the fixed seed's would miss the row at a corner
