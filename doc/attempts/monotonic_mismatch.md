@@ -34,9 +34,9 @@ larger the group:
 | ff | 233 | 344 | 324 | 304 | 284 | 263 | 242 |
 
 A unit alone in the same settings passes 0.3 % more current for each 10 mV on its drain at tt, so the
-95 mV take about 2.5 % off b5 against b0, which is most of the carry's one-unit margin. The model's currents testbench shows the
-same over the 50 samples of model_mc: before the change b1 to b5 read 0.994, 0.988, 0.986, 0.980 and
-0.968 of b0 for each unit at tt (0.971 for b5 at slow). The rest of b5's shortfall is the common drop of
+95 mV take about 2.5 % off b5 against b0, which is most of the carry's one-unit margin. The model's
+currents testbench shows the same over the 50 samples of model_mc: before the change b1 to b5 read
+0.994, 0.988, 0.986, 0.980 and 0.968 of b0 for each unit at tt (0.971 for b5 at slow). The rest of b5's shortfall is the common drop of
 vbp with the current, which is the same at codes 31 and 32.
 
 Every switch now has w=0.5 l=2 for each unit of its group (b0 w=0.5, b5 w=16, base w=22), so every
@@ -68,15 +68,14 @@ The row was then run with `signoff sim signoff/kusnap.toml model_mc --corner C -
 
 The "before" figures at fast come from the README's sign-off run, the others from the same command on
 the previous layout. Before the change the carry step read 0.70 ± 0.34 % at tt and 0.72 ± 0.31 % at slow.
-The smallest step of every sample is still at the carry in the worst samples, and the worst is sample 36
-at every corner. The fingers changed the order of the devices in the extracted netlist, so a sample
+In the worst sample, 36 at every corner, the smallest step is still the carry. The fingers changed the order of the devices in the extracted netlist, so a sample
 number now draws other values than before (sample 36's b0 to b4 read 30.03 units of b0 in place of
 30.74), and only the distributions compare.
 
 The base's drains rose with its switch (202 to 295 mV at tt), so the base passes 2.4 to 3.4 % more
 current and f(0) rose by about as much. The other rows on the DAC's path were run with `signoff sim
-signoff/kusnap.toml bracket trim dac_steps model_agree --corner tt,slow,fast -j 3 --samples 0` and drift
-at slow and fast alike (extracted core), and the mismatch rows come from the model_mc runs above. Figures
+signoff/kusnap.toml bracket trim dac_steps model_agree --corner tt,slow,fast -j 3 --samples 0`, and drift
+in the same way at slow and fast (extracted core). The mismatch rows come from the model_mc runs above. Figures
 before the change, from the README's runs, are in parentheses.
 
 | Row | Limit | tt | slow | fast |
@@ -102,6 +101,5 @@ because the trim lands one code lower.
 The row is met at all three corners and has left `signoff/pending`. Its margin is about three sigma of
 the carry step (2.9 to 3.0). If the step is normally distributed, about one sample in 600 still steps
 down at the carry, and a draw of 50 samples other than the fixed seed's would miss the row at a corner
-about once in 12. Larger units (four times
-the area halves the sigma, and the array grows to about 24 000 µm²) remain the lever if that margin must
-grow.
+about once in 12. Larger units (four times the area halves the sigma, and the array grows to about
+24 000 µm²) remain the lever if that margin must grow.
