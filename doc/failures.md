@@ -161,7 +161,7 @@ at slow at 12.5 nA and the clock never started, so the mirror was kept.
 **The DAC's larger groups read short of their unit count.** Every group ran through one switch of w=1
 l=0.5, so the drains of b5 sat 95 mV below those of b0 at tt (211 against 305 mV, hand deck with
 signoff's settings, not kept), and the units' drain conductance took about 2.5 % off b5. Sample 36 of
-model_mc then stepped down from code 31 to code 32 by −0.23 to −0.37 %. Each switch now has w=0.5 l=2 for
+model_mc then stepped down from code 31 to code 32 by −0.23 to −0.37 % (model on the extracted core). Each switch now has w=0.5 l=2 for
 each unit of its group, so every group's drains sit at one voltage (doc/attempts/monotonic_mismatch.md).
 
 **Switches of w=1 l=0.5 for each unit leaked at ff and 70 °C.** With only about 0.2 V of gate drive on

@@ -17,14 +17,14 @@ With 3.6 % sigma for one unit (w=2, l=10), the sums of 31 and 32 units spread by
 the carry's margin is about 3.5 sigma, and one sample in 50 below it is more than unit mismatch alone
 predicts. The b5 group also runs its 32 units' current through one switch of w=1, l=0.5, as every group
 does, and at slow the larger groups read up to 5 % below their unit count (the compression that the
-model takes from code 63). Attempt 1 separates the two: the switches took about 2.5 % off b5 against
-b0 in every sample, and unit mismatch did the rest in sample 36.
+model takes from code 63). Attempt 1 separates the two: the switches took about 2.5 % off b5 against b0
+in every sample, and unit mismatch did the rest in sample 36.
 
 ## Attempt 1: each group's switch sized with its current
 
-The drain line of each group was read in a hand deck with signoff's ngspice settings (reference, DAC
-and ramp, vc held at 0.39 V while charging, 27 °C, 0.60 V, no mismatch, not kept), with each group alone
-on the base. With one switch of w=1 l=0.5 for every group, the drains of the extracted DAC sat lower the
+The drain line of each group was read in a hand deck with signoff's ngspice settings (reference, DAC and
+ramp, vc held at 0.39 V while charging, 27 °C, 0.60 V, no mismatch, not kept), with each group alone on
+the base. With one switch of w=1 l=0.5 for every group, the drains of the extracted DAC sat lower the
 larger the group:
 
 | Drains (mV) | base | b0 | b1 | b2 | b3 | b4 | b5 |
@@ -36,8 +36,8 @@ larger the group:
 A unit alone in the same settings passes 0.3 % more current for each 10 mV on its drain at tt, so the
 95 mV take about 2.5 % off b5 against b0, which is most of the carry's one-unit margin. The model's
 currents testbench shows the same over the 50 samples of model_mc: before the change b1 to b5 read
-0.994, 0.988, 0.986, 0.980 and 0.968 of b0 for each unit at tt (0.971 for b5 at slow). The rest of b5's shortfall is the common drop of
-vbp with the current, which is the same at codes 31 and 32.
+0.994, 0.988, 0.986, 0.980 and 0.968 of b0 for each unit at tt (0.971 for b5 at slow). The rest of b5's
+shortfall is the common drop of vbp with the current, which is the same at codes 31 and 32.
 
 Every switch now has w=0.5 l=2 for each unit of its group (b0 w=0.5, b5 w=16, base w=22), so every
 group's drains sit at one voltage, 281 to 295 mV at tt in the same deck (schematic). The layout draws
@@ -67,16 +67,16 @@ The row was then run with `signoff sim signoff/kusnap.toml model_mc --corner C -
 | fast | −0.37 % | +0.36 % | 0.36 to 2.15 %, 1.18 % and 0.40 % | not run, 0.992 |
 
 The "before" figures at fast come from the README's sign-off run, the others from the same command on
-the previous layout. Before the change the carry step read 0.70 ± 0.34 % at tt and 0.72 ± 0.31 % at slow.
-In the worst sample, 36 at every corner, the smallest step is still the carry. The fingers changed the order of the devices in the extracted netlist, so a sample
-number now draws other values than before (sample 36's b0 to b4 read 30.03 units of b0 in place of
-30.74), and only the distributions compare.
+the previous layout. Before the change the carry step read 0.70 ± 0.34 % at tt and 0.72 ± 0.31 % at
+slow. In the worst sample, 36 at every corner, the smallest step is still the carry. The fingers changed
+the order of the devices in the extracted netlist, so a sample number now draws other values than before
+(sample 36's b0 to b4 read 30.03 units of b0 in place of 30.74), and only the distributions compare.
 
 The base's drains rose with its switch (202 to 295 mV at tt), so the base passes 2.4 to 3.4 % more
 current and f(0) rose by about as much. The other rows on the DAC's path were run with `signoff sim
-signoff/kusnap.toml bracket trim dac_steps model_agree --corner tt,slow,fast -j 3 --samples 0`, and drift
-in the same way at slow and fast (extracted core). The mismatch rows come from the model_mc runs above. Figures
-before the change, from the README's runs, are in parentheses.
+signoff/kusnap.toml bracket trim dac_steps model_agree --corner tt,slow,fast -j 3 --samples 0`, and
+drift in the same way at slow and fast (extracted core). The mismatch rows come from the model_mc runs
+above. Figures before the change, from the README's runs, are in parentheses.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -93,13 +93,13 @@ before the change, from the README's runs, are in parentheses.
 | dac_code63_ratio, core | 2.0 to 2.5 | 2.42 (2.44) | 2.13 (2.15) | 2.24 (2.27) |
 | drift (%), on the pending list | ±10 | | −8.9 to +15.9 (−8.6 to +15.3) | −2.7 to +15.5 (−2.4 to +15.0) |
 
-Every row that was met is still met, but f(0) under mismatch at fast now comes within 1.5 % of its
-32 kHz limit. The charging current's temperature coefficient in trim moved from −3832, −3991 and −2805
+Every row that was met is still met, but f(0) under mismatch at fast now comes within 1.5 % of its 32
+kHz limit. The charging current's temperature coefficient in trim moved from −3832, −3991 and −2805
 ppm/K to −3796, −3840 and −2824 ppm/K, and drift at slow and fast reads about half a point wider, partly
 because the trim lands one code lower.
 
 The row is met at all three corners and has left `signoff/pending`. Its margin is about three sigma of
 the carry step (2.9 to 3.0). If the step is normally distributed, about one sample in 600 still steps
 down at the carry, and a draw of 50 samples other than the fixed seed's would miss the row at a corner
-about once in 12. Larger units (four times the area halves the sigma, and the array grows to about
-24 000 µm²) remain the lever if that margin must grow.
+about once in 12. Larger units (four times the area halves the sigma, and the array grows to about 24
+000 µm²) remain the lever if that margin must grow.
