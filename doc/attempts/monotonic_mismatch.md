@@ -93,13 +93,13 @@ above. Figures before the change, from the README's runs, are in parentheses.
 | dac_code63_ratio, core | 2.0 to 2.5 | 2.42 (2.44) | 2.13 (2.15) | 2.24 (2.27) |
 | drift (%), on the pending list | ±10 | | −8.9 to +15.9 (−8.6 to +15.3) | −2.7 to +15.5 (−2.4 to +15.0) |
 
-Every row that was met is still met, but f(0) under mismatch at fast now comes within 1.5 % of its 32
-kHz limit. The charging current's temperature coefficient in trim moved from −3832, −3991 and −2805
+Every row that was met is still met, but f(0) under mismatch at fast now comes within 1.5 % of its
+32 kHz limit. The charging current's temperature coefficient in trim moved from −3832, −3991 and −2805
 ppm/K to −3796, −3840 and −2824 ppm/K, and drift at slow and fast reads about half a point wider, partly
 because the trim lands one code lower.
 
 The row is met at all three corners and has left `signoff/pending`. Its margin is about three sigma of
 the carry step (2.9 to 3.0). If the step is normally distributed, about one sample in 600 still steps
 down at the carry, and a draw of 50 samples other than the fixed seed's would miss the row at a corner
-about once in 12. Larger units (four times the area halves the sigma, and the array grows to about 24
-000 µm²) remain the lever if that margin must grow.
+about once in 12. Larger units (four times the area halves the sigma, and the array grows to about
+24 000 µm²) remain the lever if that margin must grow.
