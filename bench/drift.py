@@ -1,5 +1,6 @@
 """Code trimmed at 27 C and 0.60 V, then held over the supply and temperature grid."""
 
+import math
 import sys
 
 from prodtest import backend, spice
@@ -12,6 +13,19 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 # the grid's runs are long enough for a clock at half its trimmed frequency
 SLOWEST = 2.0
 
+LIMIT_PCT = 10.0
+
+
+def margin_pct(deviations, limit=LIMIT_PCT):
+    """Room left under the limit by the largest deviation of either sign, negative where the limit is missed."""
+    deviations = list(deviations)
+    if not deviations:
+        raise ValueError("no deviations to judge")
+    for deviation in deviations:
+        if isinstance(deviation, bool) or not isinstance(deviation, (int, float)) or not math.isfinite(deviation):
+            raise ValueError(f"deviation {deviation!r} is not a finite number")
+    return limit - max(abs(deviation) for deviation in deviations)
+
 
 def main():
     try:
@@ -19,17 +33,22 @@ def main():
         timer, result = trimmed(setup, "drift")
         reference = timer.read([(result.code, backend.INSERTION_VDD)], backend.INSERTION_TEMP)[0]
 
+        deviations = []
+
         # one run per grid point: timers side by side share every time step that each one's edges
         # force, and three of them took twice the CPU time of three runs alone
         for temp in TEMPERATURES:
             for vdd in SUPPLIES:
                 point = timer.read([(result.code, vdd)], temp, slowest=SLOWEST * reference.period)[0]
                 deviation = 100.0 * (point.frequency_hz / reference.frequency_hz - 1.0)
+                deviations.append(deviation)
                 print(f"at {temp:g} C and {point.vdd:.2f} V: {point.frequency_hz / 1e3:.4f} kHz")
                 print(f"dev_pct = {deviation:.4f}")
                 print(f"vlh_mv = {1e3 * point.vlh:.2f}")
                 print(f"vdd_vhl_mv = {1e3 * (point.vdd - point.vhl):.2f}")
-    except (TrimError, spice.SimulationError) as error:
+
+        print(f"margin_pct = {margin_pct(deviations):.4f}")
+    except (TrimError, ValueError, spice.SimulationError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
     return 0
