@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/kusnap.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout layout-plots model model-params run test signoff dac crossings spread datasheet cal-reset cal-lint cal-sanity cal-flow
+.PHONY: deps layout layout-plots model model-params run test signoff dac crossings spread drift-spread datasheet cal-reset cal-lint cal-sanity cal-flow
 
 deps:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
@@ -75,6 +75,14 @@ spread: layout
 	signoff sim spread/kusnap_spread.toml bracket --corner slow,fast --samples 24 --at temp=27 --at vdd=0.6 \
 		-j $(JOBS) --out build/spread >> spread/last_run.txt; echo "signoff sim exit $$?" >> spread/last_run.txt
 	cat spread/last_run.txt
+
+# the drift bench under mismatch, 10 samples at slow and fast, once, outside CI; a missed row leaves
+# signoff sim with exit 1, which the record keeps
+drift-spread: layout
+	echo "# written by make drift-spread: signoff sim spread/kusnap_drift_spread.toml drift, slow and fast, 10 samples, extracted core" > spread/drift_last_run.txt
+	signoff sim spread/kusnap_drift_spread.toml drift --corner slow,fast --samples 10 \
+		-j $(JOBS) --out build/drift_spread >> spread/drift_last_run.txt; echo "signoff sim exit $$?" >> spread/drift_last_run.txt
+	cat spread/drift_last_run.txt
 
 # the datasheet from a whole sign-off run of this tree (RUN=build/signoff/kusnap after make signoff)
 datasheet:
