@@ -111,6 +111,14 @@ held low by an nfet gated by hold from the start of the ramp. CLK still follows 
 to 15 % of the instantaneous supply at slow and 36 % at fast below 0.16 V (clk_hold), which no counter
 flop takes as an edge.
 
+**A trigger whose window rises with φ starved its own trips.** With M1 w=10 l=1, M2 w=30 l=1, M5 w=0.42
+l=4 and M6 w=1.26 l=4 (ln Λ of −7.7) the window rose +824, +351 and +1436 ppm/K at tt, slow and fast
+(ekv), but until clk switches, the current that moves the trigger's output at each trip runs through the
+weak diode M5 or M6. In the whole timer the trips came 6.8 and 16.5 µs late at tt, f(0) and f(63) read
+8.85 and 17.0 kHz, every rising clk edge at tt and fast carried a runt, and at slow the timer stopped
+after one edge (startup and its decks by hand, schematic trigger with the DAC and mirror extracted). Fix:
+none, the landed trigger stays (doc/attempts/window_scales_with_phi.md).
+
 ## Production procedure
 
 **A straight line through the end codes missed the crossing by two codes.** With the trigger and buffer
