@@ -16,6 +16,14 @@ SLOWEST = 2.0
 LIMIT_PCT = 10.0
 
 
+def deviation_pct(frequency_hz, reference_hz):
+    """Frequency off the trimmed reference, in percent of the reference."""
+    for name, value in (("frequency", frequency_hz), ("reference", reference_hz)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} {value!r} Hz is not a positive number")
+    return 100.0 * (frequency_hz / reference_hz - 1.0)
+
+
 def margin_pct(deviations, limit=LIMIT_PCT):
     """Room left under the limit by the largest deviation of either sign, negative where the limit is missed."""
     deviations = list(deviations)
@@ -40,7 +48,7 @@ def main():
         for temp in TEMPERATURES:
             for vdd in SUPPLIES:
                 point = timer.read([(result.code, vdd)], temp, slowest=SLOWEST * reference.period)[0]
-                deviation = 100.0 * (point.frequency_hz / reference.frequency_hz - 1.0)
+                deviation = deviation_pct(point.frequency_hz, reference.frequency_hz)
                 deviations.append(deviation)
                 print(f"at {temp:g} C and {point.vdd:.2f} V: {point.frequency_hz / 1e3:.4f} kHz")
                 print(f"dev_pct = {deviation:.4f}")

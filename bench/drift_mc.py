@@ -2,7 +2,7 @@
 
 import sys
 
-from bench.drift import SLOWEST, margin_pct
+from bench.drift import SLOWEST, deviation_pct, margin_pct
 from bench.trim import trimmed
 from prodtest import backend, spice
 from prodtest.procedure import TrimError
@@ -19,7 +19,7 @@ def main():
         # in the same order
         point = backend.Backend(setup, prefix="drift_mc_point").read(
             [(result.code, setup.vdd)], setup.temp, slowest=SLOWEST * reference.period)[0]
-        deviation = 100.0 * (point.frequency_hz / reference.frequency_hz - 1.0)
+        deviation = deviation_pct(point.frequency_hz, reference.frequency_hz)
 
         print(f"code {result.code} at {setup.temp:g} C and {setup.vdd:.2f} V: {point.frequency_hz / 1e3:.4f} kHz")
         print(f"f_trim_khz = {reference.frequency_hz / 1e3:.4f}")

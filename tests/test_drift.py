@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from bench.drift import margin_pct
+from bench.drift import deviation_pct, margin_pct
 
 
 def test_margin_of_a_known_grid():
@@ -40,3 +40,22 @@ def test_empty_list_fails():
 def test_garbled_deviation_fails(bad):
     with pytest.raises(ValueError, match="not a finite number"):
         margin_pct([1.0, bad, -2.0])
+
+
+def test_deviation_of_a_fast_point():
+    assert deviation_pct(33600.0, 32000.0) == pytest.approx(5.0, abs=1e-9)
+
+
+def test_deviation_of_a_slow_point():
+    assert deviation_pct(28800.0, 32000.0) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_deviation_at_the_reference_is_zero():
+    assert deviation_pct(31881.0, 31881.0) == 0.0
+
+
+@pytest.mark.parametrize("frequency, reference", [(0.0, 32000.0), (32000.0, 0.0), (-1.0, 32000.0),
+                                                  (float("nan"), 32000.0), (32000.0, math.inf), (None, 32000.0)])
+def test_garbled_frequency_fails(frequency, reference):
+    with pytest.raises(ValueError, match="not a positive number"):
+        deviation_pct(frequency, reference)
