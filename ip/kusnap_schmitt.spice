@@ -23,9 +23,12 @@ xm5 p p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 xm6 n n vss vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.5 ad=27.84 as=27.84 pd=196.6 ps=196.6
 
 * bypasses gated by fb
-* shorts m6 while clk is high; at a full 0.6 v gate it carries microamps against nanoamps in m6
-xm3 n fb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* shorts m5 while clk is low; the smallest gate keeps the load on clk low
-xm4 p fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* shorts m6 while clk is high. At l=0.15 the hot end of the drift (70 c, 0.57 v) read about 9 points
+* higher at slow and fast; l=0.5 leaks less while off, and w=1.5 holds v(n) down against m6 at ff and
+* 70 c, where w=0.42 read 6 points higher
+xm3 n fb vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* shorts m5 while clk is low. l=0.7 took about 1 point off the cold end of the drift at fast (0 c,
+* 0.57 v) against l=0.35 and added it at the hot end; the smallest width keeps the load on clk low
+xm4 p fb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends kusnap_schmitt

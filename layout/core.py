@@ -233,7 +233,7 @@ def draw_schmitt():
     # nfets side by side on one baseline
     m6 = Mos(b, 0, 0, "n", 24, 0.5, fingers=8)
     m2 = Mos(b, m6.width + 1.2, 0, "n", 6, 0.5, fingers=4)
-    m3 = Mos(b, m2.x + m2.width + 1.6, 0, "n", 0.42, 0.15)
+    m3 = Mos(b, m2.x + m2.width + 1.6, 0, "n", 1.5, 0.5)
     m6s = [m6.contact(i) for i in range(9)]
     m2s = [m2.contact(i) for i in range(5)]
     m3s = [m3.contact(i) for i in range(2)]
@@ -279,7 +279,7 @@ def draw_schmitt():
     py = out_y + 2.0
     m1 = Mos(b, m2.stripe_x(1) - SD / 2, py, "p", 3, 0.35)
     m5 = Mos(b, m1.x + m1.width + 0.6, py, "p", 4, 0.35)
-    m4 = Mos(b, m5.x + m5.width + 0.6, py, "p", 0.42, 0.35)
+    m4 = Mos(b, m5.x + m5.width + 0.6, py, "p", 0.42, 0.7)
     m1s = [m1.contact(i) for i in range(2)]
     m5s = [m5.contact(i) for i in range(2)]
     m4s = [m4.contact(i) for i in range(2)]
