@@ -12,8 +12,7 @@ xp1 b1 in s1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 p
 xn1 b1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage
-* b1 swings slowly at the vlh trip, so the pfet stays strong and the stage switches early
-xp2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 b2 b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ off for half of every period: 7 nA at ff and 70 c against 108 nA at w=0.84 l=0.35
 * l=0.3 carries four times the current of l=0.15 at ss and 0 c for little more gate on b1
 xn2 b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

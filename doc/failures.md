@@ -96,6 +96,17 @@ at fast fell from 316 nA to 12 nA with the old bias path (power, schematic). The
 gate on hold, CLK rise at slow from 73 to 172 ns (fall from 223 to 43 ns, because the nfets moved from
 l=0.15 to 0.3 and 0.35), and trips within 2 ns of their old timing at every corner.
 
+**The buffer leaked 165 nA while running at ff, 0.63 V and 70 °C.** xp1 (w=0.42 l=0.35) and xp2 (w=0.84
+l=0.35) are each off for half of every period, and each leaks about 108 nA there, because the narrow
+0.35 µm lvt pfet leaks as much at 0.42 µm as at 0.84 µm. xp2 is now w=0.42 l=0.5 and leaks 7 nA; the
+buffer draws 114.9 nA at fast (power, extracted core), CLK falls in 39.8 ns at slow in place of 45 ns, and
+drift moved from −8.6 to +15.3 % to −8.9 to +14.6 % at slow and from −2.4 to +15.0 % to −2.7 to +13.8 % at
+fast (drift, extracted core). xp1 stays, because it sets the first stage's threshold with xn1. A longer
+xp1 moved that threshold by 25 to 35 mV whatever the length of xn1, and a stack of two on each side held
+it within 3 mV but lengthened the period at slow, 0.57 V and 0 °C by 8.8 % against 3.8 % at the trim
+point (trigger, buffer, flop and Ct in a loop with an ideal switched current, hand deck with signoff's
+settings, not kept), which the drift row cannot take.
+
 **Long pfets in the later buffer stages slowed the trips.** With l=1 pfets in place of the headers, f(63)
 fell 1.2 % at tt and 3.1 % at slow (bracket, schematic), because the first two stages switch on slowly
 slewing inputs and their load sets the trip. Long devices now sit only where the gate is hold.
