@@ -7,7 +7,8 @@ R3-1 to R3-8. Each finding below is kept with its failing case, its severity, th
 none, and the testbench, test or run that covers it. Findings DR1 to DR10 come from the first review,
 R2-1 to R2-3 from the second and R3-1 to R3-8 from the review of the landed schematic. R4-1 to R4-12
 come from a review of the design with every part of the specification built, and R5-1 to R5-9 from the
-review of the plan's answer to them. A part that is not built yet, or a figure not yet met, is covered by
+review of the plan's answer to them. R6-1 to R6-11 come from the review of the trim and recalibration
+landing, and R7-1 to R7-5 from the review of the plan's answer to them. A part that is not built yet, or a figure not yet met, is covered by
 a row of ``signoff/pending``, which CI prints, and so is every finding whose fix is not built yet.
 
 .. list-table::
@@ -231,14 +232,23 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - Power at fast (ff, 0.63 V, 70 °C, code 63) was 454 nW, with the trigger at 386 nA, the buffer's
        off-state leakage at 164 nA and the reference at 119 nA, and no row listed it.
      - serious
-     - Not fixed yet. Listed in ``signoff/pending``.
-     - ``power`` prints ``p_nw`` at every corner (row ``power_corners``); ``signoff/pending``.
+     - The buffer's second pfet, off for half of every period, is w=0.42 l=0.5 in place of w=0.84
+       l=0.35 (108 to 7 nA at fast). The trigger's current is not cut: a supply limited from the
+       reference meets 300 nW but costs the drift row 1.2 to 4.1 points at fast, more than its margin
+       (``doc/attempts/drift.md``, attempt 10), so ``power_fast`` stays in ``signoff/pending``.
+     - ``power`` prints the supply current of each block at every corner (rows ``power_reference``,
+       ``power_dac``, ``power_ramp``, ``power_trigger``, ``power_buffer``); row ``power_fast`` (at
+       most 300 nW at fast), listed in ``signoff/pending``.
    * - R4-5
      - Mismatch sample 36 steps down from code 31 to 32, because each DAC group runs through one switch
        of w=1 l=0.5 whose compression eats the carry's one-unit margin.
      - serious
-     - Not fixed yet. Listed in ``signoff/pending`` as ``kusnap:spec:monotonic_mismatch``.
-     - ``monotonic_mismatch`` (``model_mc``, 50 samples); ``dac_carry_step``.
+     - The cause was the drain voltage: b5's drains sat 95 mV below b0's behind one switch. Each group's
+       switch is now w=0.5 l=2 per unit (b5 w=16), which evens the drains and leaks about 1 % of a
+       group's current while off at fast, where w=1 l=0.5 per unit leaked 6 %
+       (``doc/attempts/monotonic_mismatch.md``).
+     - ``monotonic_mismatch`` (``model_mc``, 50 samples); the carry step over the samples (row
+       ``carry_step_mismatch``); ``dac_carry_step``.
    * - R4-6
      - The drawn blocks cannot be integrated: pins inside the cells, no LEF or boundary, no guard rings
        or fill-blocking marker, no end dummies on the DAC input diode, and ramp, Ct, buffer and reference
@@ -303,9 +313,9 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
    * - R5-2
      - Regular-Vt buffer pfets would slow CLK edges at slow to microseconds.
      - serious
-     - The buffer keeps its lvt devices. Power by block and CLK edge times at slow are not printed yet,
-       and are listed in ``signoff/pending``.
-     - ``power`` prints CLK rise and fall times; ``signoff/pending``.
+     - The buffer keeps its lvt devices, and its second pfet is lengthened. Each CLK edge at slow has a
+       budget (rise 200 ns, fall 50 ns).
+     - rows ``clock_rise_slow`` and ``clock_fall_slow`` (``power``); the block current rows.
    * - R5-3
      - The extracted reference holds the plain res_xhigh_po, whose temperature coefficient ngspice drops,
        so drift on the extracted macro reads wrong at 0 and 70 °C while the resistor rows pass on the
@@ -327,14 +337,18 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - Drift over mismatch samples and the mode cases would take CI far past 30 minutes.
      - serious
      - Sweeps that no locked row needs run as ``make`` targets with recorded results (``make
-       crossings``, ``make spread``). ``.ci/run`` prints its wall and CPU time.
-     - ``.ci/run`` output.
+       crossings``, ``make spread``, ``make drift-spread`` for ten drift samples at slow and fast). CI
+       runs three samples at the binding point, 70 °C and 0.57 V, at slow and fast. ``.ci/run`` prints
+       its wall and CPU time.
+     - row ``drift_binding_mismatch`` (``drift_mc``); ``spread/drift_last_run.txt``; ``.ci/run``
+       output.
    * - R5-6
      - At fast the reference, bias diodes and ramp draw 171 nA (108 nW), so 300 nW needs the trigger 21 %
        lower.
      - minor
-     - Not fixed yet. Listed in ``signoff/pending`` with R4-4.
-     - ``power_corners``; ``signoff/pending``.
+     - Confirmed by the block rows: at fast the reference, DAC with its bias diodes and ramp draw 170 nA.
+       The trigger draws 395 nA there, and the limited supply that would cut it is not taken (R4-4).
+     - the block current rows of ``power``; ``power_fast`` in ``signoff/pending``.
    * - R5-7
      - The kept-code rule of 0.75 of the fitted local step rejected exactly the parts whose real step
        differs from the fit, which the walk is meant to rescue.
@@ -351,4 +365,100 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
        loads CLK.
      - minor
      - Not fixed yet. Listed in ``signoff/pending`` with R4-6.
+     - ``signoff/pending``.
+   * - R6-1
+     - A part whose interpolated code lands one code short, with that reading halved, walks on and
+       brackets the target with a healthy step, so the garbled reading is never judged; the engine
+       walks the same way.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R6-2
+     - A brown-out of the 1.8 V domain during the latch write drops ``rst_n`` before or with
+       ``domain_on``, and the RTL bank ends at code 0.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``latch_bank_transistors``.
+     - ``signoff/pending``.
+   * - R6-3
+     - The engine refuses a first count outside ±12 % of the target, which the landed drift exceeds,
+       and a code written by the out-of-range clamp was never trimmed.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R6-4
+     - en has no hysteresis: on a 5 ms en ramp at fast, hold toggles about 20 times.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_modes``.
+     - ``signoff/pending``.
+   * - R6-5
+     - The README's first period after start-up (12 to 18 % short) comes from a hand deck that is not
+       kept.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_modes``.
+     - ``signoff/pending``.
+   * - R6-6
+     - The model reads a garbled parameter as zero and runs, and a negative half period runs as a short
+       one.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_model``.
+     - ``signoff/pending``.
+   * - R6-7
+     - The model's first full period after en is the settled one, while the transistors' is 23 to 25 %
+       short at code 63.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_model``.
+     - ``signoff/pending``.
+   * - R6-8
+     - The procedure fails counts at the exact ratio and step limits that the engine keeps, because its
+       floating point reads just past them.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R6-9
+     - The row model_first_edge_error compares the model's first edge with the edge that its wake-up
+       time was fitted to, so it cannot fail.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_model``.
+     - ``signoff/pending``.
+   * - R6-10
+     - The block decks of one model_mc sample start from one seed, so the k-th device of one deck takes
+       the deviate of the k-th device of another.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_model``.
+     - ``signoff/pending``.
+   * - R6-11
+     - mismatch_hysteresis reads vc where x crosses VDD/2 in the running oscillator, which adds the
+       trip delay times the ramp slope to the static window.
+     - minor
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_model``.
+     - ``signoff/pending``.
+   * - R7-1
+     - A capture at the start of the write still needs steady data for the bank's whole write time: a
+       brown-out 0.5 µs into a write from code 31 to 32 ends at code 0.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``latch_bank_transistors``.
+     - ``signoff/pending``.
+   * - R7-2
+     - A ±25 % first-count window refuses a part recalibrated at one drift extreme when it is read at
+       the other.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R7-3
+     - A partial double count passes every check but the first-count window; one edge in eight counted
+       twice keeps a code 11.6 % slow.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R7-4
+     - Judging every walk pair against half to twice the equation's step refuses parts with a weak but
+       positive carry step.
+     - serious
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_trim_readings``.
+     - ``signoff/pending``.
+   * - R7-5
+     - A stated en edge rate cannot pass the slow-en row, and en drives xoffp, xine and xstr directly
+       beside the enb inverter.
+     - moderate
+     - Not fixed yet. Listed in ``signoff/pending`` as ``review_modes``.
      - ``signoff/pending``.
