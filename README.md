@@ -37,9 +37,9 @@ The top subcircuit is `kusnap` in `ip/kusnap.spice`.
 | `ip/kusnap.spice` | no | top: the five blocks and estimated wire loads on the nets between them |
 | `ip/kusnap_iref.spice` | no | beta multiplier on res_xhigh_po (through the `kusnap_rtc` wrapper, which applies the kit's TC1 and TC2), enable switches, start-up leg and the `hold` output |
 | `ip/kusnap_refmirror.spice` | yes | 1:8 nfet_01v8_lvt pair, 1:1 pfet_01v8_lvt mirror, output device toward the DAC |
-| `ip/kusnap_dac.spice` | yes | 44-unit base and binary groups of 1 to 32 nfet units switched in their drains, charge and discharge bias diodes; typed out by `ip/kusnap_dac.py` (`make dac`) |
+| `ip/kusnap_dac.spice` | yes | 44-unit base and binary groups of 1 to 32 nfet units switched in their drains, each group's switch w=0.5 l=2 per unit, charge and discharge bias diodes; typed out by `ip/kusnap_dac.py` (`make dac`) |
 | `ip/kusnap_ramp.spice` | no | current source and sink, their switches, the reset and Ct (cap_mim_m3_1) |
-| `ip/kusnap_schmitt.spice` | yes | six-transistor inverting Schmitt trigger, M3 and M4 gated by clk |
+| `ip/kusnap_schmitt.spice` | yes | six-transistor inverting Schmitt trigger, M3 (w=1.5 l=0.5) and M4 (w=0.42 l=0.7) gated by clk |
 | `ip/kusnap_buf.spice` | no | three tapered stages from the trigger output to clk, the last a NOR with `hold` |
 
 The period is T = Ct·ΔV·(1/Ich + 1/Idis) plus the trigger and buffer delays, each counted twice, with
@@ -77,9 +77,9 @@ Magic's full rules), LVS and extraction on the three blocks, and one row on each
 
 | Block | Size (µm) | Arrangement |
 |---|---|---|
-| `kusnap_dac` | 122.3 × 100.2 | 107 units (w=2, l=10) on a 5 × 23 grid with 8 spare cells, inside a ring of dummy units (68 dummies in all, every terminal on vss). b0 takes the centre cell, and every other group takes point-symmetric pairs dealt out by radius, so each group's centroid is the array centre and its mean distance from it is 25 to 28 µm. Every unit has its source on the left; each column has one poly gate on `in`. The input diode is split into two halves of 10 fingers, one on each side of the array at its centre height. The switches and bias devices sit below. |
+| `kusnap_dac` | 122.3 × 100.2 | 107 units (w=2, l=10) on a 5 × 23 grid with 8 spare cells, inside a ring of dummy units (68 dummies in all, every terminal on vss). b0 takes the centre cell, and every other group takes point-symmetric pairs dealt out by radius, so each group's centroid is the array centre and its mean distance from it is 25 to 28 µm. Every unit has its source on the left; each column has one poly gate on `in`. The input diode is split into two halves of 10 fingers, one on each side of the array at its centre height. The switches lie in one row below the array, in fingers of w=2, and the bias devices below them. |
 | `kusnap_refmirror` | 96.7 × 42.3 | The 1:8 pair on a 3 × 3 grid with xn1 in the middle, inside a ring of 16 dummies. The pfets form one row of 22 fingers (w=8, l=4): pairs with a shared drain in the order C A C B C C B C A C (A xp1, B xp2, C xp3), with a dummy finger at each end. |
-| `kusnap_schmitt` | 15.6 × 26.6 | M6 (8 fingers) beside M2 (4 fingers), both with shared drains; M1 beside M5 in one well with M4. |
+| `kusnap_schmitt` | 16.0 × 26.6 | M6 (8 fingers) beside M2 (4 fingers), both with shared drains; M1 beside M5 in one well with M4. |
 
 The drawn gate on the DAC input line is 2182.5 µm² (units 2140, input diode 42.5), and its extracted
 wiring adds 180 fF against the 20 fF estimated before layout. The start-up rows are met with this load.
@@ -175,9 +175,9 @@ first ramp runs faster than a settled one.
 
 | Corner | First edge after en, code 0 (µs) | Code 63 (µs) | f(0) (kHz) | f(63) (kHz) |
 |---|---|---|---|---|
-| tt | 93.0 | 27.4 | 22.40 | 52.90 |
-| slow | 91.6 | 42.2 | 17.10 | 35.73 |
-| fast | 59.7 | 20.6 | 29.34 | 71.03 |
+| tt | 86.9 | 26.9 | 22.62 | 52.95 |
+| slow | 86.5 | 42.2 | 17.42 | 36.06 |
+| fast | 57.7 | 20.4 | 29.45 | 70.31 |
 
 The figures are from `make model-params` (model, run from the parameter files that it wrote, which come
 from the drawn blocks extracted and the ramp, buffer and flop from their schematics). The transistors'
