@@ -319,3 +319,16 @@ rule TRIM ends at the old or the new code.
 **A sanity case expected the wrong code at a tie.** Codes 23 and 24 of the case read 31 550 and 32 450 Hz,
 986 and 1014 counts of a 1000-count target, the same distance in counts, so the engine kept code 23, the
 one read first, where the procedure's floating point kept 24. The case now reads 31 520 and 32 460 Hz.
+
+**The trigger's short bypass put the hot end of the drift out of range.** M3, which shorts M6 while clk
+is high, was w=0.42 l=0.15. With it the drift read +15.3 % at slow and +15.0 % at fast at 70 °C and
+0.57 V. M3 at l=0.5 or longer took slow there to +5 to +7 % at any width, and at fast the width mattered
+too (+12.0 % at w=0.42, +5.7 % at w=1.5), because M3 must hold v(n) down against M6's current at ff and
+70 °C. M3 is now w=1.5 l=0.5, and M4 is l=0.7 to balance the cold end of fast against the hot end of slow
+(drift decks by hand with signoff's settings, not kept; doc/attempts/drift.md, attempt 8).
+
+**A current-limited trigger supply lowered the power at fast and raised the drift there.** A pfet header
+on the reference's gate line, at 6 or 12 times the leg current, held the trigger's current at fast and
+brought the power there to 249 or 300 nW at the trim code. It already limits at 27 °C, so the trim point
+falls against the cold end, and fast at 0 °C and 0.57 V read +14.6 or +11.7 % against +10.5 % without it.
+It was not taken, so the power row at fast stays open (doc/attempts/drift.md, attempt 10).
