@@ -13,7 +13,7 @@ Every measured figure on this page was written by ``doc/datasheet.py`` from one 
 
 :Run folder: ``build/signoff/kusnap``
 :Verdict: SIGNOFF OPEN
-:Inputs: 23 files, each unchanged since the run (digest ``13fe32e6a2f6``)
+:Inputs: 22 files, each unchanged since the run (digest ``26a19c68ddb5``)
 
 The Source column names the bench and says whether the figure comes from the model, the schematic or
 the extracted core. "Extracted core" means that the DAC, the reference mirror and the trigger are Magic's
@@ -113,100 +113,100 @@ Electrical characteristics
      - Source
    * - Frequency at code 0
      - 27 °C, 0.60 V
-     - 17.96
-     - 22.48
-     - 27.64
+     - 18.15
+     - 22.69
+     - 27.87
      - kHz
      - ``bracket``, extracted core
    * - Frequency at code 63
      - 27 °C, 0.60 V
-     - 39.66
-     - 53.36
-     - 67.06
+     - 39.78
+     - 53.41
+     - 67.16
      - kHz
      - ``bracket``, extracted core
    * - Frequency step from one code to the next
      - 27 °C, 0.60 V, codes 0 to 63
-     - 0.81
+     - 0.80
      -
-     - 2.30
+     - 2.24
      - %
      - ``model_agree``, model
    * - Error from 32.0 kHz after the production trim
      - 27 °C, 0.60 V
-     - +0.05
-     - +0.05
-     - +0.28
+     - −0.38
+     - +0.50
+     - +0.84
      - %
      - ``trim``, extracted core
    * - Code kept by the production trim
      - 27 °C, 0.60 V
      - 7
      - 19
-     - 40
+     - 39
      -
      - ``trim``, extracted core
    * - Error from 32.0 kHz of the trimmed part
      - corner's own supply and temperature
-     - −8.47
-     - +0.05
-     - +4.83
+     - −8.20
+     - +0.50
+     - +5.12
      - %
      - ``clock``, extracted core
    * - Frequency deviation, code fixed at its trim
      - 0.57 to 0.63 V, 0 to 70 °C
-     - −8.6
+     - −7.8
      -
-     - +15.3
+     - +9.4
      - %
      - ``drift``, extracted core
    * - Supply power, code 63
      - 27 °C, 0.60 V
-     - 68.1
-     - 87.1
-     - 162.7
+     - 68.4
+     - 87.5
+     - 158.1
      - nW
      - ``power``, extracted core
    * - Supply power, code 63
      - corner's own supply and temperature
-     - 59.8
-     - 87.1
-     - 452.5
+     - 60.1
+     - 87.5
+     - 429.7
      - nW
      - ``power``, extracted core
    * - Supply current, ``en`` low
      - corner's own supply and temperature
-     - 0.12
-     - 0.32
-     - 14.67
+     - 0.17
+     - 0.40
+     - 14.74
      - nA
      - ``power``, extracted core
    * - First full period after a 10 µs supply ramp
      - code 0
-     - 96
-     - 152
-     - 200
+     - 92
+     - 147
+     - 196
      - µs
      - ``startup``, extracted core
    * - First full period after a 10 µs supply ramp
      - code 63
-     - 36
+     - 35
      - 54
-     - 85
+     - 86
      - µs
      - ``startup``, extracted core
    * - First full period after ``en`` rises from 1 ms low
      - code 0
-     - 94
-     - 125
-     - 134
+     - 92
+     - 121
+     - 132
      - µs
      - ``startup``, extracted core
    * - First full period after ``en`` rises from 1 ms low
      - code 63
      - 32
      - 40
-     - 62
+     - 63
      - µs
      - ``startup``, extracted core
    * - Reference settling within 5 %
@@ -225,7 +225,7 @@ Electrical characteristics
      - ``ref_start``, extracted core
    * - ``clk`` low level
      - trimmed, corner's own supply and temperature
-     - −4.0
+     - −3.6
      - −1.3
      - −1.3
      - mV
@@ -240,64 +240,64 @@ Electrical characteristics
    * - ``clk`` rise time, 10 to 90 %
      - code 63, corner's own supply and temperature
      - 14
-     - 28
-     - 182
+     - 30
+     - 197
      - ns
      - ``power``, extracted core
    * - ``clk`` fall time, 90 to 10 %
      - code 63, corner's own supply and temperature
-     - 4
+     - 7
      - 13
-     - 45
+     - 42
      - ns
      - ``power``, extracted core
    * - Duty cycle of ``clk``
      - trimmed, corner's own supply and temperature
-     - 44.6
+     - 44.9
      - 45.8
      - 46.9
      - %
      - ``clock``, extracted core
    * - Trigger threshold VLH
      - static, corner's own supply and temperature
-     - 223
-     - 288
-     - 357
+     - 220
+     - 283
+     - 342
      - mV
      - ``trips``, extracted trigger
    * - Trigger threshold VHL
      - static, corner's own supply and temperature
-     - 425
-     - 491
-     - 541
+     - 424
+     - 488
+     - 530
      - mV
      - ``trips``, extracted trigger
    * - Hysteresis VHL − VLH
      - static, corner's own supply and temperature
-     - 184
-     - 203
-     - 203
+     - 188
+     - 206
+     - 206
      - mV
      - ``trips``, extracted trigger
    * - Hysteresis temperature coefficient
      - 0 to 70 °C, 0.60 V
-     - −3211
-     - −2381
-     - −1975
+     - −2627
+     - −1875
+     - −1508
      - ppm/K
      - ``ekv``, extracted trigger
    * - Period jitter, rms (estimate)
      - code 0, corner's own supply and temperature
-     - 34.0
-     - 37.5
-     - 39.1
+     - 33.5
+     - 36.8
+     - 37.9
      - ns
      - ``jitter``, extracted core
    * - Period jitter, rms, relative (estimate)
      - code 0, corner's own supply and temperature
-     - 716
-     - 804
-     - 1045
+     - 713
+     - 800
+     - 1021
      - ppm
      - ``jitter``, extracted core
 
@@ -338,16 +338,16 @@ are not measured.
      - ``inputs``, extracted core
    * - ``trim5`` input low level VIL
      - corner's own supply and temperature
-     - 95
-     - 195
-     - 275
+     - 38
+     - 118
+     - 188
      - mV
      - ``inputs``, extracted core
    * - ``trim5`` input high level VIH
      - corner's own supply and temperature
-     - 522
-     - 533
-     - 546
+     - 435
+     - 517
+     - 543
      - mV
      - ``inputs``, extracted core
 
@@ -374,15 +374,15 @@ spread, over 24 transistor-level samples at slow and fast, is recorded outside C
    * - First full period after a 10 µs supply ramp
      - slow, slow, code 0
      - 50
-     - 184
-     - 219
+     - 177
+     - 224
      - µs
      - ``mc_start``, extracted core
    * - Hysteresis VHL − VLH
      - slow, slow
      - 50
-     - 211
-     - 265
+     - 222
+     - 270
      - mV
      - ``mc_start``, extracted core
    * - Lowest ``clk`` level, share of ``vdd``
@@ -402,49 +402,49 @@ spread, over 24 transistor-level samples at slow and fast, is recorded outside C
    * - σ(f)/f at code 0, model
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - 4.3
-     - 4.7
+     - 4.6
+     - 5.0
      - %
      - ``model_mc``, model
    * - σ(f)/f at code 63, model
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - 4.1
      - 4.4
+     - 4.8
      - %
      - ``model_mc``, model
    * - Frequency at code 0
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - 16.27
-     - 30.47
+     - 16.28
+     - 30.80
      - kHz
      - ``model_mc``, model
    * - Frequency at code 63
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - 36.28
-     - 74.07
+     - 36.16
+     - 73.47
      - kHz
      - ``model_mc``, model
    * - f(63)/f(0)
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - 2.18
-     - 2.46
+     - 2.17
+     - 2.42
      -
      - ``model_mc``, model
    * - Smallest frequency step from one code to the next
      - tt, slow, fast, 27 °C, 0.60 V
      - 50
-     - −0.37
-     - +0.94
+     - +0.30
+     - +0.92
      - %
      - ``model_mc``, model
 
 The model's figures come from ``model_mc``, whose block testbenches run on the extracted core at the
-same corner and mismatch sample. A negative smallest step is a step down, which ``signoff/pending``
-lists with the sample and code where it occurs.
+same corner and mismatch sample. The smallest step of every sample is its carry from code 31 to
+code 32, and a negative one would be a step down.
 
 Power by corner
 ---------------
@@ -460,33 +460,33 @@ Power by corner
      - Source
    * - Supply power, code 63, 27 °C and 0.60 V
      - nW
-     - 87.1
-     - 68.1
-     - 162.7
+     - 87.5
+     - 68.4
+     - 158.1
      - ``power``, extracted core
    * - Supply power, code 63, corner's own supply and temperature
      - nW
-     - 87.1
-     - 59.8
-     - 452.5
+     - 87.5
+     - 60.1
+     - 429.7
      - ``power``, extracted core
    * - Supply current, ``en`` low, corner's own supply and temperature
      - nA
-     - 0.32
-     - 0.12
-     - 14.67
+     - 0.40
+     - 0.17
+     - 14.74
      - ``power``, extracted core
 
 Frequency and trim
 ------------------
 
-Over the 50 mismatch samples of the model at each corner, f(0) is at most 30.47 kHz
-and f(63) at least 36.28 kHz (``model_mc``). The period is
+Over the 50 mismatch samples of the model at each corner, f(0) is at most 30.80 kHz
+and f(63) at least 36.16 kHz (``model_mc``). The period is
 
     T = Ct·ΔV·(1/Ich + 1/Idis) + td,f·(1 + Idis/Ich) + td,r·(1 + Ich/Idis),
 
 with Ich and Idis proportional to 44 + code. The model follows the transistors within
-−1.27 to +0.65 % at its own trimmed code, at each corner's own
+−1.20 to +0.60 % at its own trimmed code, at each corner's own
 supply and temperature (``model_agree``).
 
 Main curves
@@ -518,11 +518,11 @@ Thresholds
 The trigger's thresholds are sized with the EKV weak-inversion expressions of *Weak Inversion Model of
 an Inverting CMOS Schmitt Trigger* (Nowbahari, Marchetti and Azadmehr, ICCCAS 2022, section II), with
 slope factors and I0 read from the kit's devices (``ekv``). At tt the prediction lies
-13 to 21 mV from the simulated VHL and
-29 to 35 mV from VLH over 0.50 to 0.65 V, and at fast
-38 to 54 mV and 51 to
-73 mV, against 20 mV for the stretch rows ``ekv_vhl`` and ``ekv_vlh``. The
-window VHL − VLH moves by −3211 to −1975 ppm/K over the corners while the
+16 to 25 mV from the simulated VHL and
+14 to 29 mV from VLH over 0.50 to 0.65 V, and at fast
+50 to 65 mV and 22 to
+38 mV, against 20 mV for the stretch rows ``ekv_vhl`` and ``ekv_vlh``. The
+window VHL − VLH moves by −2627 to −1508 ppm/K over the corners while the
 thermal voltage moves by +3259 ppm/K (``ekv``), because ln Λ of the sizing is negative.
 
 Period jitter
@@ -531,11 +531,11 @@ Period jitter
 ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is
 an estimate. ``bench/jitter.py`` biases the trigger, with its buffer and flop load, 2 mV short of each
 trip on the branch that leads to it, runs ``.noise`` from 1 kHz to 1 GHz on the trigger output, refers
-the noise to the input through the gain at 1 kHz (153 µV at VHL and
-117 µV at VLH at tt), and divides it by the ramp's slope I/Ct at code 0 at that trip.
+the noise to the input through the gain at 1 kHz (159 µV at VHL and
+111 µV at VLH at tt), and divides it by the ramp's slope I/Ct at code 0 at that trip.
 The charge and discharge devices' own drain-current noise, from a ``.noise`` run of the ramp at its
 operating point, is integrated on Ct over each half period (121 µV over the
-charging half and 238 µV over the discharging half at tt) and divided by the same
+charging half and 239 µV over the discharging half at tt) and divided by the same
 slopes. The four parts are added in quadrature. The estimate leaves out the noise of the reference and
 the DAC, which is slow against the period, and it is not checked against a transient with injected
 noise.
@@ -559,8 +559,8 @@ Area
      - 4091
      - ``kusnap_refmirror`` bounding box, drawn layout
    * - ``kusnap_schmitt``
-     - 15.6 × 26.6
-     - 416
+     - 16.0 × 26.6
+     - 425
      - ``kusnap_schmitt`` bounding box, drawn layout
 
 The areas are the bounding boxes of the drawn layouts. Ct (23.2 × 23.2 µm of cap_mim_m3_1, over other
@@ -693,14 +693,18 @@ Silicon caveats
   Ct, the resistor, the ramp and the buffer carry no extracted parasitics.
 - Extraction is capacitance only. At nanoamperes the wire resistance does not move the bias points, but
   it is not simulated.
-- With the code fixed, frequency moves by −8.6 to +15.3 % over supply and
-  temperature, against ±10 % in the specification's drift row, because the trigger's window moves with
-  temperature by −3211 to −1975 ppm/K while the thermal voltage rises
+- With the code fixed, frequency moves by −7.8 to +9.4 % over supply and
+  temperature on the nominal part, within the specification's ±10 % by less than one point at slow and
+  fast. Mismatch samples at 70 °C and 0.57 V spread by about one point, so some parts leave ±10 % there
+  (``drift_mc``, listed in ``signoff/pending``). The trigger's window falls with temperature by
+  −2627 to −1508 ppm/K while the thermal voltage rises
   (``doc/attempts/drift.md``).
 - The first full period after start-up at code 63 is shorter than the settled period, because the DAC
   input line overshoots at release.
-- A mismatch sample can step down at a carry of the DAC (the smallest step in the mismatch table), so a
-  part can be non-monotonic there; the production procedure then fails it or keeps the nearer code.
+- The DAC's carry from code 31 to 32 keeps about three sigma of the mismatch samples' spread, so a rare
+  part can step down there; the production procedure then fails it or keeps the nearer code.
+- At fast the trigger draws most of the supply current, because Ct always sits between its trips, so the
+  power there is above the project's 300 nW (``power_fast``, listed in ``signoff/pending``).
 - The trim latch bank, its isolation and the level shifters on the 0.60 V rail exist as RTL only.
 - The period jitter is an estimate from ``.noise``.
 

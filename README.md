@@ -88,9 +88,9 @@ Rows of the core configuration, on the extracted blocks (`signoff run signoff/ku
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| dac_code63_ratio | charging current at code 63 over code 0, DAC with the ramp as load, 40 nA in | 2.0 to 2.5 | 2.44 | 2.15 | 2.27 |
+| dac_code63_ratio | charging current at code 63 over code 0, DAC with the ramp as load, 40 nA in | 2.0 to 2.5 | 2.42 | 2.13 | 2.24 |
 | mirror_output_ratio | output current into a copy of the DAC input diode over the resistor current | 2.7 to 3.4 | 3.05 | 2.94 | 3.25 |
-| trigger_window | static window VHL − VLH with the buffer closing the loop (mV) | at least 100 | 203 | 202 | 184 |
+| trigger_window | static window VHL − VLH with the buffer closing the loop (mV) | at least 100 | 206 | 204 | 188 |
 
 Two planted faults run in that configuration, each a patch in `tests/faults/` applied to a copy:
 `mirror_output_short` draws and sizes the mirror's output device at w=64 in place of 96 and is caught
@@ -131,18 +131,22 @@ sample draws the same devices in both.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| bracket_code0_mismatch | f(0) over 50 samples, 27 °C, 0.60 V (kHz) | at most 32 | 20.25 to 24.62 | 16.27 to 19.33 | 24.88 to 30.47 |
-| bracket_code63_mismatch | f(63) over 50 samples (kHz) | at least 32 | 48.06 to 57.85 | 36.28 to 42.73 | 60.62 to 74.07 |
-| monotonic_mismatch | smallest step over 64 codes, 50 samples (%) | at least 0 | **−0.36** to 0.91 | **−0.23** to 0.80 | **−0.37** to 0.94 |
-| model_end_ratio (p) | f(63)/f(0) over 50 samples | 2.0 to 2.5 | 2.33 to 2.39 | 2.18 to 2.25 | 2.37 to 2.46 |
-| model_agreement | model against transistors at the model's trimmed code, corner's own supply and temperature (%) | ±2 | +0.65 (code 19) | −1.27 (code 40) | −1.09 (code 7) |
-| monotonic | smallest step over 64 codes, no mismatch (%) | at least 0 | 0.86 | 0.70 | 0.89 |
+| bracket_code0_mismatch | f(0) over 50 samples, 27 °C, 0.60 V (kHz) | at most 32 | 20.00 to 24.98 | 16.28 to 20.00 | 24.56 to 30.80 |
+| bracket_code63_mismatch | f(63) over 50 samples (kHz) | at least 32 | 47.32 to 58.30 | 36.16 to 43.82 | 59.20 to 73.47 |
+| monotonic_mismatch | smallest step over 64 codes, 50 samples (%) | at least 0 | 0.34 to 0.88 | 0.30 to 0.79 | 0.35 to 0.92 |
+| carry_step_mismatch (p) | step from code 31 to 32, 50 samples (%) | printed | 0.34 to 2.10 | 0.30 to 1.90 | 0.35 to 2.15 |
+| model_end_ratio (p) | f(63)/f(0) over 50 samples | 2.0 to 2.5 | 2.31 to 2.37 | 2.17 to 2.23 | 2.36 to 2.42 |
+| model_agreement | model against transistors at the model's trimmed code, corner's own supply and temperature (%) | ±2 | +0.60 | −1.20 | −0.94 |
+| monotonic | smallest step over 64 codes, no mismatch (%) | at least 0 | 0.89 | 0.69 | 0.93 |
 
-The figures come from `signoff sim signoff/kusnap.toml model_mc model_agree` (model, with parameters from
-the extracted core). At the model's trimmed code the transistors read 32.02 kHz at tt, 29.29 kHz at slow
-(0.57 V, 0 °C) and 33.55 kHz at fast (0.63 V, 70 °C), where the model reads 31.81, 29.67 and 33.91 kHz.
-The one sample that steps down (sample 36, at every corner) does so from code 31 to code 32, where its b5
-group reads 30.4 units of b0 against 30.7 for b0 to b4 together; it is listed in `signoff/pending`.
+The figures come from `signoff run signoff/kusnap.toml` of this tree (model, with parameters from the
+extracted core). The carry from code 31 to code 32 is the smallest step in every sample. It was negative
+in one sample of 50 while every DAC group ran through one switch of w=1 l=0.5, because the drains of the
+32-unit group sat 95 mV below those of b0 and the units' drain conductance took about 2.5 % off it. Each
+group's switch is now w=0.5 l=2 for each of its units, which keeps every group's drains at one voltage
+and leaks about 1 % of a group's current while off at ff and 70 °C (w=1 l=0.5 for each unit leaked 6 %).
+The switch of b5 (w=16 l=2) puts 32 µm² of gate on trim5. The carry's smallest margin is about three
+sigma of the sample spread (`doc/attempts/monotonic_mismatch.md`).
 
 The planted fault `dac_trim45_swapped` (`tests/faults/dac_trim45_swapped.patch`) types the DAC's groups
 with trim4 and trim5 swapped, in the netlist and the layout alike, so LVS still passes; the model's
@@ -183,8 +187,8 @@ The figures are from `make model-params` (model, run from the parameter files th
 from the drawn blocks extracted and the ramp, buffer and flop from their schematics). The transistors'
 first edges agree to the printed 0.0001 % (row model_first_edge_error), and the en cases see no clk
 edge and no clk high while en is low (row model_en_stop). After en has been low for 1 ms, the
-transistors' first edge comes earlier: the startup bench reads 80.4 and 25.4 µs at tt and 77.3 and
-40.9 µs at slow (row first_edge, `signoff sim signoff/kusnap.toml startup` at each corner, same netlists).
+transistors' first edge comes earlier: the startup bench reads 77.5 and 25.5 µs at tt and 75.7 and
+41.2 µs at slow (row first_edge, `signoff run signoff/kusnap.toml`, same netlists).
 
 The model leaves out:
 
@@ -240,46 +244,64 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 
 | Bench | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 22.48 | 17.96 | 27.64 |
-| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 53.36 | 39.66 | 67.06 |
-| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.05 (code 19) | +0.17 (code 40) | +0.28 (code 7) |
-| trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.74 | 0.91 | 0.69 |
-| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3832 | −3991 | −2805 |
-| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.8 to +7.7 | **−8.6 to +15.3** | **−2.4 to +15.0** |
-| drift | VLH over the grid (mV) | at least 2φ | 257 to 313 | 151 to 266 | 312 to 356 |
-| drift | VDD − VHL over the grid (mV) | at least 2φ | 110 to 135 | 144 to 180 | 72 to 102 |
-| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.05 | −8.5 (a) | +4.8 (a) |
+| bracket | f(0) at 27 °C, 0.60 V (kHz) | at most 32 | 22.69 | 18.15 | 27.87 |
+| bracket | f(63) at 27 °C, 0.60 V (kHz) | at least 32 | 53.41 | 39.78 | 67.16 |
+| trim | err_pct after trim at 27 °C, 0.60 V (%) | ±1.5 | +0.50 (code 19) | −0.38 (code 39) | +0.84 (code 7) |
+| trim | d ln I/dVDD of the charging current (/V) | near that of ΔV | 0.73 | 0.91 | 0.67 |
+| trim | temperature coefficient of the charging current (ppm/K) | near that of ΔV | −3796 | −3840 | −2824 |
+| drift | dev_pct over 0.57 to 0.63 V and 0 to 70 °C (%) | ±10 | −2.6 to +5.3 | −7.8 to +9.4 | −1.9 to +9.3 |
+| drift | margin_pct, room left under 10 % (p) | printed | 4.69 | 0.56 | 0.74 |
+| drift | VLH over the grid (mV) | at least 2φ | 254 to 302 | 150 to 257 | 307 to 341 |
+| drift | VDD − VHL over the grid (mV) | at least 2φ | 106 to 138 | 140 to 176 | 71 to 110 |
+| drift_mc | dev_pct at 70 °C and 0.57 V, 3 samples each trimmed at 27 °C, 0.60 V (%) (p) | ±10 | | **+9.40 to +10.99** | **+7.77 to +10.14** |
+| clock | err_pct at the corner's own supply and temperature (%) | ±1.5 at tt | +0.50 | −8.2 (a) | +5.1 (a) |
 | clock | rail_gap_pct (%) | at most 10 | 0 | 0 | 0 |
 | mc_start | full_periods, 50 samples (0.57 V, 0 °C) | at least 2 | | 4 to 6 | |
-| mc_start | hyst_mv, 50 samples | at least 50 | | 211 to 265 | |
+| mc_start | hyst_mv, 50 samples | at least 50 | | 222 to 270 | |
 | mc_start | out_low_pct and out_high_pct, 50 samples | at most 10, at least 90 | | 0 and 100 | |
-| mc_start | t_first_us, 50 samples (p) | at most 300 | | 184 to 219 | |
+| mc_start | t_first_us, 50 samples (p) | at most 300 | | 177 to 224 | |
 | mc_start | early_edges, clock edges before the first ramp of Ct, 50 samples (p) | 0 | | 0 | |
-| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 159 to 204 and 125 to 185 | |
-| startup | t_first_us after a 10 µs supply ramp, code 0 and code 63 | at most 300 | 152 and 54 | 200 and 85 | 96 and 36 |
-| startup | t_restart_us after 1 ms of EN low, code 0 and code 63 (p) | at most 300 | 125 and 40 | 134 and 62 | 94 and 32 |
+| mc_start | VLH and VDD − VHL at the running trips, 50 samples (mV) | | | 157 to 198 and 126 to 183 | |
+| startup | t_first_us after a 10 µs supply ramp, code 0 and code 63 | at most 300 | 147 and 54 | 196 and 86 | 92 and 35 |
+| startup | t_restart_us after 1 ms of EN low, code 0 and code 63 (p) | at most 300 | 121 and 40 | 132 and 63 | 92 and 32 |
 | clk_hold | CLK crossings of VDD/2 while hold is high, 10 µs ramp (p) | 0 | 0 | 0 | 0 |
 | ref_start | t_settle_us after power-up and after EN | at most 300 | 30 and 30 | 60 and 48 | 18 and 18 |
 | ref_start | slow_ramp_dev_pct, 300 µs after a 10 ms supply ramp (%) (p) | at most 5 | 0.00 | 0.00 | 0.00 |
-| power | p_nw at code 63 | at most 150 at tt | 87.1 | 59.8 | 452.5 |
-| power | i_disabled_na, EN low (p) | at most 20 | 0.32 | 0.12 | 14.67 |
-| power | CLK rise and fall, 10 to 90 % (ns) | | 28 and 13 | 182 and 45 | 14 and 4 |
-| ramp_current | charging current change from VLH to VHL, code 0 and 63 (%) (p) | at most 5 | 2.8 and 2.9 | 1.6 and 4.0 | 4.6 and 4.8 |
-| ramp_current | discharging current change from VHL to VLH, code 0 and 63 (%) (p) | at most 5 | 0.1 and 0.1 | 0.1 and 0.3 | 1.7 and 0.8 |
-| dac_steps | carry step from code 31 to 32 (%) (p) | at least 0 | 0.91 | 0.98 | 1.16 |
-| dac_steps | charging current at code 63 over code 0 | | 2.42 | 2.26 | 2.36 |
-| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 13.3 to 21.4 | 4.2 to 7.4 | 38.3 to 53.6 |
-| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 29.4 to 35.0 | 23.3 to 27.8 | 50.6 to 73.5 |
-| ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −2381 | −1975 | −3211 |
-| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 37.5 and 804 | 34.0 and 716 | 39.1 and 1045 |
+| power | p_nw at code 63 | at most 150 at tt | 87.5 | 60.1 | 429.7 |
+| power | p_nw at code 63 at fast (p) | at most 300 | | | **429.7** |
+| power | supply current of the reference, the DAC with its bias diodes, the ramp, the trigger and the buffer, code 63 (nA) | printed | 70.8, 37.0, 13.7, 19.9, 4.4 | 48.8, 40.7, 13.2, 1.6, 1.0 | 118.8, 37.0, 15.0, 394.6, 116.8 |
+| power | i_disabled_na, EN low (p) | at most 20 | 0.40 | 0.17 | 14.74 |
+| power | CLK rise and fall, 10 to 90 % (ns) | at slow at most 200 and 50 (p) | 30 and 13 | 197 and 42 | 14 and 7 |
+| ramp_current | charging current change from VLH to VHL, code 0 and 63 (%) (p) | at most 5 | 2.6 and 2.7 | 1.6 and 3.9 | 3.8 and 3.9 |
+| ramp_current | discharging current change from VHL to VLH, code 0 and 63 (%) (p) | at most 5 | 0.1 and 0.1 | 0.1 and 0.3 | 1.6 and 0.8 |
+| dac_steps | carry step from code 31 to 32 (%) (p) | at least 0 | 1.31 | 1.20 | 1.28 |
+| dac_steps | charging current at code 63 over code 0 | | 2.40 | 2.23 | 2.34 |
+| ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 16.3 to 24.8 | 5.1 to 9.4 | 49.7 to 64.5 |
+| ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 14.2 to 28.9 | 15.9 to 27.1 | 21.9 to 38.0 |
+| ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −1875 | −1508 | −2627 |
+| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 36.8 and 800 | 33.5 and 713 | 37.9 and 1021 |
 | rtc | resistor at 70 °C and at 0 °C over 25 °C (p), resistor alone | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
-Figures in bold miss their limit. (a) clock_typical is judged at tt only; at slow and fast the figure
-is the drift of the trimmed part at the corner's own supply and temperature. The drift misses at slow
-and fast come from the hysteresis window, which shrinks with temperature faster at those corners than
-the charging current falls (`doc/attempts/drift.md`). The window falls with temperature at every corner,
-the opposite of the thermal voltage, because ln Λ of the trigger's sizing is negative (−1.7 at tt); the
-specification's intent that it scale with φ is listed in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending`. (a) clock_typical is judged at tt only;
+at slow and fast the figure is the drift of the trimmed part at the corner's own supply and temperature.
+
+The drift row is met at every corner, with margins of 4.7, 0.56 and 0.74 points at tt, slow and fast.
+The worst points are 70 °C with 0.57 V at slow and 0 °C with 0.57 V at fast. Three mismatch samples at
+70 °C and 0.57 V (drift_mc) spread by about one point (sigma 0.80 at slow and 1.19 at fast), so one of
+three misses at each corner, and the row holds for the nominal part only. What closed it was the
+trigger's bypass M3: at w=0.42 l=0.15 it put about 9 points into the hot end at slow and fast
+(`doc/attempts/drift.md`, attempt 8). The window still falls with temperature at every corner, the
+opposite of the thermal voltage, and the specification's intent that it scale with φ is listed in
+`signoff/pending` with a rising-window sizing that starved the trips
+(`doc/attempts/window_scales_with_phi.md`).
+
+At fast the trigger draws 395 nA of the 682 nA at code 63, because Ct always sits between its trips, so
+M1 and M2 conduct through the whole period. The buffer's second pfet is w=0.42 l=0.5, which cut its off
+leakage at fast from 108 to 7 nA; its first pfet still leaks about 100 nA there, and a longer one moves
+the first stage's threshold. A trigger supply limited from the reference meets 300 nW but costs the drift
+row more than its margin at fast (attempt 10), so `power_fast` stands in `signoff/pending`. The block
+currents come from a copy of the top cell that `bench/power.py` writes at run time with each block on its
+own supply, checked against the undivided timer in the same transient.
 
 ### Datasheet curves
 
@@ -398,6 +420,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 | `python3 doc/plots/datasheet.py VALUES` | writes the datasheet curves into `doc/plots` from a run's `spec/values.csv` |
 | `make cal-flow` | the recalibration engine through the kit's stock OpenROAD flow (about 6 minutes on 2 threads) |
 | `make spread` | the whole timer at codes 0 and 63 over 24 mismatch samples at slow and fast, outside CI; writes `spread/last_run.txt` |
+| `make drift-spread` | the drift testbench over 10 mismatch samples at slow and fast, each trimmed at 27 °C and 0.60 V, outside CI; writes `spread/drift_last_run.txt` |
 | `make datasheet RUN=build/signoff/kusnap` | writes `doc/datasheet.rst` and its curves from a whole sign-off run of the committed tree |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, outside CI; writes `crossings/last_run.txt` and `doc/crossings_table.rst` |
 | `.ci/run` | what CI runs: installs everything, `make test`, then `signoff run` whole on every configuration in `signoff/`, and prints its wall time and its CPU time |
@@ -407,5 +430,5 @@ One bench at one corner runs with `signoff sim signoff/kusnap.toml BENCH --corne
 `.ci/run` prints its wall time and its CPU time, the user and system time of the script and of every
 process that it waited for. A clean clone of this tree with an empty HOME took 1256 s of wall time and
 6900 s (115 minutes) of CPU on 8 cores, which is about 58 minutes of CPU per core on a machine of 2.
-Sweeps that no row of the specification needs run outside CI (`make spread`, `make crossings`) and
-their results are committed. The datasheet was written by `make datasheet` from that run.
+Sweeps that no row of the specification needs run outside CI (`make spread`, `make drift-spread`, `make
+crossings`) and their results are committed. The datasheet was written by `make datasheet` from that run.
