@@ -5,7 +5,9 @@ factors, equations (8) and (12) of the reference give W = n/(n+2)·(VDD − n·�
 Λ = (I0,n6·I0,p5)/(I0,n2·I0,p1), so the window rises with φ only when ln Λ is negative, that is when the
 degeneration diodes M5 and M6 carry far less current than the input pair M1 and M2. In the landed trigger
 the diodes are the stronger devices, and its window falls by −2381, −1975 and −3211 ppm/K at tt, slow and
-fast (ekv window_tc in the sign-off run, extracted trigger). An earlier study of the trigger alone found
+fast (ekv window_tc in the sign-off run of commit 14d3090, extracted trigger, with M3 at w=0.42 l=0.15
+and M4 at w=0.42 l=0.35). With the bypasses resized for drift (M3 w=1.5 l=0.5, M4 w=0.42 l=0.7) it
+falls by −1875, −1508 and −2627 ppm/K. This attempt ran with the bypasses of 14d3090. An earlier study of the trigger alone found
 that the sizing below turns the window's coefficient positive, and that the trigger, buffer and 1 pF fed
 by ideal switched currents did not oscillate with it. This attempt puts that sizing into the whole timer.
 
