@@ -386,8 +386,11 @@ not broken down again. In the reference, `xp1` gave 3.0 %, `xp3` 1.6 % (1.2 % af
 The whole timer's spread is measured by the rows `bracket_code0_spread` and `bracket_code63_spread`
 of `spread/kusnap_spread.toml`, which `make spread` runs outside CI and records in `spread/last_run.txt`
 (24 samples at slow and fast, 27 °C, 0.60 V, extracted core). In CI the model carries the mismatch rows
-over 50 samples at each corner. An earlier sign-off run of the same core gave σ(f) of 4.5 % (code 0)
-and 3.7 % (code 63) at slow and 5.0 % and 4.7 % at fast. On the schematic before layout it was 4.3 and 5.1 % at slow and 4.7 and 4.9 % at
+over 50 samples at each corner. The recorded run of this tree gives σ(f) of 5.3 % (code 0) and 5.1 %
+(code 63) at slow and 6.0 % and 5.5 % at fast, with f(0) at most 30.50 kHz and f(63) at least
+34.46 kHz. The core before the DAC's switches and the trigger's bypasses were resized gave 4.5, 3.7, 5.0
+and 4.7 %; its samples drew other deviates, because the netlists changed, and 24 samples fix σ only to
+about 15 %. On the schematic before layout it was 4.3 and 5.1 % at slow and 4.7 and 4.9 % at
 fast. The plan's 4 % is not reached, because the reference mirror and the trigger cannot grow without
 slowing the start-up and the trips, so the trim range was widened instead (44-unit base).
 
