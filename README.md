@@ -288,7 +288,9 @@ at slow and fast the figure is the drift of the trimmed part at the corner's own
 The drift row is met at every corner, with margins of 4.7, 0.56 and 0.74 points at tt, slow and fast.
 The worst points are 70 °C with 0.57 V at slow and 0 °C with 0.57 V at fast. Three mismatch samples at
 70 °C and 0.57 V (drift_mc) spread by about one point (sigma 0.80 at slow and 1.19 at fast), so one of
-three misses at each corner, and the row holds for the nominal part only. What closed it was the
+three misses at each corner, and the row holds for the nominal part only. Over ten samples of the whole
+grid (`make drift-spread`, `spread/drift_last_run.txt`) 4 of 10 leave ±10 % at slow (−10.81 to
++10.99 %) and 2 of 10 at fast (up to +10.30 %). What closed it was the
 trigger's bypass M3: at w=0.42 l=0.15 it put about 9 points into the hot end at slow and fast
 (`doc/attempts/drift.md`, attempt 8). The window still falls with temperature at every corner, the
 opposite of the thermal voltage, and the specification's intent that it scale with φ is listed in

@@ -130,6 +130,8 @@ signoff/kusnap.toml drift --corner tt,slow,fast` (extracted core) reads −2.6 t
 +9.4 % at slow and −1.9 to +9.3 % at fast, with margins of 4.7, 0.56 and 0.74 points. The worst points
 are 70 °C with 0.57 V at slow and 0 °C with 0.57 V at fast. The margins are far smaller than the spread
 of the mismatch samples (5 to 6 points at 70 °C and 0.57 V, row `drift_binding_mismatch`), so the row is
-met on the nominal part only. The next levers are the fast corner's curvature, which comes from the DAC
+met on the nominal part only. `make drift-spread` (ten samples at slow and at fast, each trimmed at
+27 °C and 0.60 V, `spread/drift_last_run.txt`) reads −10.81 to +10.99 % at slow, where 4 of 10 samples
+leave ±10 %, and −2.16 to +10.30 % at fast, where 2 of 10 do. The next levers are the fast corner's curvature, which comes from the DAC
 input diode's bend, and the window's supply coefficient, which every trigger sizing kept at 2 to 4 /V.
 
