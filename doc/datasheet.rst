@@ -13,7 +13,7 @@ Every measured figure on this page was written by ``doc/datasheet.py`` from one 
 
 :Run folder: ``build/signoff/kusnap``
 :Verdict: SIGNOFF OPEN
-:Inputs: 22 files, each unchanged since the run (digest ``26a19c68ddb5``)
+:Inputs: 22 files, each unchanged since the run (digest ``72328d3b844f``)
 
 The Source column names the bench and says whether the figure comes from the model, the schematic or
 the extracted core. "Extracted core" means that the DAC, the reference mirror and the trigger are Magic's

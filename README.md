@@ -433,7 +433,7 @@ ngspice and the sky130A PDK under `$PDK_ROOT`.
 One bench at one corner runs with `signoff sim signoff/kusnap.toml BENCH --corner tt`.
 
 `.ci/run` prints its wall time and its CPU time, the user and system time of the script and of every
-process that it waited for. A clean clone of this tree with an empty HOME took 1256 s of wall time and
-6900 s (115 minutes) of CPU on 8 cores, which is about 58 minutes of CPU per core on a machine of 2.
+process that it waited for. A clean clone of this tree with an empty HOME took 1547 s of wall time and
+9943 s (165 minutes) of CPU on 8 cores, which is about 83 minutes of CPU per core on a machine of 2.
 Sweeps that no row of the specification needs run outside CI (`make spread`, `make drift-spread`, `make
 crossings`) and their results are committed. The datasheet was written by `make datasheet` from that run.
