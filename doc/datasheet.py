@@ -165,8 +165,8 @@ CHARACTERISTICS = [
     ("Trigger threshold VHL", "static, corner's own supply and temperature", "vhl"),
     ("Hysteresis VHL − VLH", "static, corner's own supply and temperature", "hysteresis"),
     ("Hysteresis temperature coefficient", "0 to 70 °C, 0.60 V", "window_tc"),
-    ("Period jitter, rms (estimate)", "code 0, corner's own supply and temperature", "jitter"),
-    ("Period jitter, rms, relative (estimate)", "code 0, corner's own supply and temperature", "jitter_ppm"),
+    ("Period jitter, rms (estimate, lower bound)", "code 0, corner's own supply and temperature", "jitter"),
+    ("Period jitter, rms, relative (estimate, lower bound)", "code 0, corner's own supply and temperature", "jitter_ppm"),
 ]
 
 INPUTS = [

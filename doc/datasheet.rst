@@ -286,14 +286,14 @@ Electrical characteristics
      - −1508
      - ppm/K
      - ``ekv``, extracted trigger
-   * - Period jitter, rms (estimate)
+   * - Period jitter, rms (estimate, lower bound)
      - code 0, corner's own supply and temperature
      - 33.5
      - 36.8
      - 37.9
      - ns
      - ``jitter``, extracted core
-   * - Period jitter, rms, relative (estimate)
+   * - Period jitter, rms, relative (estimate, lower bound)
      - code 0, corner's own supply and temperature
      - 713
      - 800
@@ -537,8 +537,8 @@ The charge and discharge devices' own drain-current noise, from a ``.noise`` run
 operating point, is integrated on Ct over each half period (121 µV over the
 charging half and 239 µV over the discharging half at tt) and divided by the same
 slopes. The four parts are added in quadrature. The estimate leaves out the noise of the reference and
-the DAC, which is slow against the period, and it is not checked against a transient with injected
-noise.
+the DAC, which reaches the ramp current within the clock's own band, so the period jitter is higher
+than these figures, and it is not checked against a transient with injected noise.
 
 Area
 ----
@@ -706,7 +706,8 @@ Silicon caveats
 - At fast the trigger draws most of the supply current, because Ct always sits between its trips, so the
   power there is above the project's 300 nW (``power_fast``, listed in ``signoff/pending``).
 - The trim latch bank, its isolation and the level shifters on the 0.60 V rail exist as RTL only.
-- The period jitter is an estimate from ``.noise``.
+- The period jitter is an estimate from ``.noise`` that leaves out the reference and DAC noise, so it
+  is a lower bound.
 
 Layout
 ------

@@ -394,8 +394,10 @@ a row of ``signoff/pending``, which CI prints, and so is every finding whose fix
      - The README's first period after start-up (12 to 18 % short) comes from a hand deck that is not
        kept.
      - minor
-     - Not fixed yet. Listed in ``signoff/pending`` as ``review_modes``.
-     - ``signoff/pending``.
+     - The figure was withdrawn: the README says only that the first full period after start-up at
+       code 63 is shorter than the settled period, as the datasheet does. No row binds that length.
+     - None: no row judges the length of the first full period, so the documents give it without a
+       figure.
    * - R6-6
      - The model reads a garbled parameter as zero and runs, and a negative half period runs as a short
        one.

@@ -63,8 +63,7 @@ pull-up headers, which carry most of the leakage at the fast corner. With hold h
 fixed current from the mirror's gate line, so the mirror slews its own lines and the DAC input line. A
 copy of the DAC input diode trips a latch once the DAC conducts, hold falls, and no start-up current
 flows while the timer runs. At release the DAC input line overshoots its final level by 65 to 77 mV
-(tt and fast), so the first full period after start-up at code 63 is 12 to 18 % short of the settled
-period (hand deck with signoff's settings, not kept).
+(tt and fast), so the first full period after start-up at code 63 is shorter than the settled period.
 
 ## Drawn core
 
@@ -279,7 +278,7 @@ at tt were 21.82 and 51.98 kHz and the trim kept code 21; the extracted core run
 | ekv | vhl_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 16.3 to 24.8 | 5.1 to 9.4 | 49.7 to 64.5 |
 | ekv | vlh_err_mv, 0.50 to 0.65 V (stretch) | at most 20 | 14.2 to 28.9 | 15.9 to 27.1 | 21.9 to 38.0 |
 | ekv | window temperature coefficient, 0 to 70 °C at 0.60 V (ppm/K), against φ's +3259 | printed | −1875 | −1508 | −2627 |
-| jitter | rms period jitter at code 0, an estimate (ns and ppm) (p) | printed | 36.8 and 800 | 33.5 and 713 | 37.9 and 1021 |
+| jitter | rms period jitter at code 0, an estimate without the reference and DAC noise, a lower bound (ns and ppm) (p) | printed | 36.8 and 800 | 33.5 and 713 | 37.9 and 1021 |
 | rtc | resistor at 70 °C and at 0 °C over 25 °C (p), resistor alone | 0.889 to 0.899, 1.058 to 1.068 | 0.894 and 1.063 | 0.894 and 1.063 | 0.894 and 1.063 |
 
 Figures in bold miss their limit and stand in `signoff/pending`. (a) clock_typical is judged at tt only;
@@ -346,10 +345,10 @@ ramp at the operating point of the currents testbench, with the bias lines held 
 Its density on the source or sink node is integrated against sin²(πfT)/(πf)² over each half period T of
 the period equation, which gives the charge that the noise adds to Ct by the time of the trip, and that
 charge over Ct over the slope is the trip's timing error. The noise of the reference and the DAC is left
-out, because it is slow against the period. The four parts are taken as independent and added in
-quadrature, and the ppm figure is taken against the period equation without delays, which reads
-46.6 µs at tt against the 44.5 µs of bracket. The estimate is not checked against a transient with
-injected noise.
+out, although it reaches the ramp current within the clock's own band, so the figures are a lower
+bound. The four parts are taken as independent and added in quadrature, and the ppm figure is taken
+against the period equation without delays, which reads 46.6 µs at tt against the 44.5 µs of bracket.
+The estimate is not checked against a transient with injected noise.
 
 | Corner | Trigger noise at VHL and VLH (µV rms) | Ramp noise on Ct, charge and discharge halves (µV rms) | Ich and Idis (nA) | Ct (pF) | Jitter (ns rms) | Jitter (ppm) |
 |---|---|---|---|---|---|---|

@@ -40,9 +40,8 @@ capacitor, hold fell to 0.81 VDD and 6 of 50 samples pulsed CLK during the ramp 
 **The DAC input overshoots when the leg lets go.** With an injector of w=0.42 l=1 the DAC input line
 overshot about sevenfold at tt and the first full period at code 63 was 8.3 µs against 21 µs settled. The
 l=4 injector and a trip at 1/36 of the mirror current reduce the overshoot to 65 mV at tt and 77 mV at
-fast, so the first full period after start-up is still 18 % short at tt, code 63, and 12 % at fast (hand
-deck with signoff's settings, not kept). No row judges it; the settled period is reached within a few
-periods.
+fast, so the first full period after start-up at code 63 is still shorter than the settled period. No
+row judges it; the settled period is reached within a few periods.
 
 ## Testbenches
 
